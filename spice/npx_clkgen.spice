@@ -1,0 +1,116 @@
+* npx_clkgen: quarter counter, phase aligner logic, non-overlapping phases, polarity and strobes.
+* Kit standard cells (sky130_fd_sc_hd) in SPICE, on vdda/vssa.
+*
+* Timing (architecture, "Timing"): CLK8 rising edge k falls at t = k T/4, k = 0 at the current's rising zero
+* crossing. q = k mod 4 counts quarters. QA = quarters after a current peak (q odd), QB = after a zero
+* crossing (q even). Modulator cycle n = QA(n) + QB(n); polarity P_n = +1 while q is 0 or 1.
+*
+* Phase aligner (R11): the second comparator strobes DRV-PRIP at CLK8's falling edges (mid-quarter) and its
+* latch gives sgn = sign of the current. The mid-quarter signs run +,+,-,- for k = 1,2,3,0 (mod 4), so a
+* change from - (held in s1 since the last edge) to + (sgn now) at edge k means k = 1: the counter is
+* loaded with q = 1 there and counts freely from then on (lock). RST_N, synchronised to CLK8, clears all.
+*
+* Outputs:
+*   pa, pb      : non-overlapping phases, high in QA / QB (gap >= 3 ns at ff_cold: an RC section)
+*   pae, pbe    : early copies that fall at the CLK8 edge itself, before pa/pb: the sampling instants
+*                 (top-plate switches open on these, input switches on pa/pb: bottom-plate sampling)
+*   pr, prn     : polarity P and its complement, changed only in the gap after pa falls
+*   tp, tpe, tn, tne : pb/pbe gated by P or by its complement (C_REF tracking pairs; C_S/C_T transfer sign)
+*   xp, xn      : pa gated by P / by its complement (C_REF input short, C_CTR transfer sign)
+*   g1..g4      : pa.P.D, pa.P.!D, pa.!P.!D, pa.!P.D: C_REF transfer with the sign D (x) P
+*   gd, gdn     : pa.D, pa.!D: integrator 2's DAC
+*   cmpclk      : loop comparator strobe (evaluates in QB, when integrator 2 is still)
+*   aclk        : aligner comparator strobe: CLK8 inverted (evaluates from mid-quarter) until lock, then low
+*   rsti        : integrator reset, high until the counter is locked
+*   bs          : bitstream, the complement of the loop's decision D (whose DAC charge opposes C_CTR's), so
+*                 that its mean is r = c - u, rising as the target nears; valid from about 10 ns into QB
+*                 until the next QB (sample it in QA)
+.subckt npx_clkgen vdda vssa clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4
++ gd gdn cmpclk aclk rsti bs
+
+* ---- input buffering: CLK8 arrives through 50 ohm with finite edges; one buffer sharpens it for the flops
+Xbclk clk8 vssa vssa vdda vdda ck sky130_fd_sc_hd__buf_2
+
+* ---- reset synchroniser: two flops, so that RST_N may be released in any quarter
+Xtie vssa vssa vdda vdda one zero sky130_fd_sc_hd__conb_1
+Xr1 ck one rst_n vssa vssa vdda vdda r1 sky130_fd_sc_hd__dfrtp_1
+Xr2 ck r1 rst_n vssa vssa vdda vdda rs sky130_fd_sc_hd__dfrtp_1
+
+* ---- aligner: s1 = sign at the previous mid-quarter, v1 = s1 holds a real sample
+Xs1 ck sgn rs vssa vssa vdda vdda s1 sky130_fd_sc_hd__dfrtp_1
+Xv1 ck one rs vssa vssa vdda vdda v1 sky130_fd_sc_hd__dfrtp_1
+Xs1n s1 vssa vssa vdda vdda s1n sky130_fd_sc_hd__inv_1
+Xfnd v1 s1n sgn vssa vssa vdda vdda found sky130_fd_sc_hd__and3_1
+Xlkor lock found vssa vssa vdda vdda lockd sky130_fd_sc_hd__or2_1
+Xlock ck lockd rs vssa vssa vdda vdda lock sky130_fd_sc_hd__dfrtp_1
+
+* ---- quarter counter: held at q = 1 until lock, then counts. q0' = !(lock.q0), q1' = lock.(q1 ^ q0)
+Xq0n lock q0 vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
+Xq1x q1 q0 vssa vssa vdda vdda q1x sky130_fd_sc_hd__xor2_1
+Xq1a lock q1x vssa vssa vdda vdda q1d sky130_fd_sc_hd__and2_1
+Xq0 ck q0d rs vssa vssa vdda vdda q0 sky130_fd_sc_hd__dfrtp_1
+Xq1 ck q1d rs vssa vssa vdda vdda q1 sky130_fd_sc_hd__dfrtp_1
+
+* ---- quarter flags: xa in QA, xb in QB, both low before lock
+Xq0i q0 vssa vssa vdda vdda q0b sky130_fd_sc_hd__inv_1
+Xxa lock q0 vssa vssa vdda vdda xa sky130_fd_sc_hd__and2_1
+Xxb lock q0b vssa vssa vdda vdda xb sky130_fd_sc_hd__and2_1
+
+* ---- non-overlapping phases. pa = xa_d . !pb_d, pb = xb_d . !pa_d.
+* Delays are RC sections (res_high_po into a MIM capacitor between two inverters): one section costs four
+* transistors, where a chain of kit delay gates long enough for 3 ns at ff_cold costs a hundred and slows
+* every whole-circuit transient.
+* xa_d: xa delayed by about 1.5 ns (22 kohm x 100 fF), so that pa falls well after pae (pae = xa . pa falls
+* with xa itself, at the CLK8 edge).
+Xda1 xa vssa vssa vdda vdda xa_i sky130_fd_sc_hd__inv_1
+XRda xa_i xa_r vssa sky130_fd_pr__res_high_po w=0.35 l=20
+XCda xa_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xda2 xa_r vssa vssa vdda vdda xad sky130_fd_sc_hd__inv_1
+Xdb1 xb vssa vssa vdda vdda xb_i sky130_fd_sc_hd__inv_1
+XRdb xb_i xb_r vssa sky130_fd_pr__res_high_po w=0.35 l=20
+XCdb xb_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xdb2 xb_r vssa vssa vdda vdda xbd sky130_fd_sc_hd__inv_1
+Xna xad pbnd vssa vssa vdda vdda pan sky130_fd_sc_hd__nand2_1
+Xia pan vssa vssa vdda vdda pa sky130_fd_sc_hd__inv_2
+Xnb xbd pand vssa vssa vdda vdda pbn sky130_fd_sc_hd__nand2_1
+Xib pbn vssa vssa vdda vdda pb sky130_fd_sc_hd__inv_2
+* non-overlap: 60 kohm x 100 fF (tau 6 ns) from one phase's fall to the other's rise: >= 3 ns at ff_cold
+Xpa1 pan vssa vssa vdda vdda pa_i sky130_fd_sc_hd__inv_1
+XRpa pa_i pa_r vssa sky130_fd_pr__res_high_po w=0.35 l=55
+XCpa pa_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xpa2 pa_r vssa vssa vdda vdda pand sky130_fd_sc_hd__inv_1
+Xpb1 pbn vssa vssa vdda vdda pb_i sky130_fd_sc_hd__inv_1
+XRpb pb_i pb_r vssa sky130_fd_pr__res_high_po w=0.35 l=55
+XCpb pb_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xpb2 pb_r vssa vssa vdda vdda pbnd sky130_fd_sc_hd__inv_1
+* early phases: fall with xa / xb at the CLK8 edge, rise with pa / pb
+Xae xa pa vssa vssa vdda vdda pae sky130_fd_sc_hd__and2_1
+Xbe xb pb vssa vssa vdda vdda pbe sky130_fd_sc_hd__and2_1
+
+* ---- polarity: P = !q1, taken when pa falls (in the gap), so no gated phase glitches
+Xq1i q1 vssa vssa vdda vdda q1b sky130_fd_sc_hd__inv_1
+Xpr pan q1b rs vssa vssa vdda vdda pr sky130_fd_sc_hd__dfrtp_1
+Xpri pr vssa vssa vdda vdda prn sky130_fd_sc_hd__inv_1
+
+* ---- gated phases
+Xtp pb pr vssa vssa vdda vdda tp sky130_fd_sc_hd__and2_1
+Xtpe pbe pr vssa vssa vdda vdda tpe sky130_fd_sc_hd__and2_1
+Xtn pb prn vssa vssa vdda vdda tn sky130_fd_sc_hd__and2_1
+Xtne pbe prn vssa vssa vdda vdda tne sky130_fd_sc_hd__and2_1
+Xxp pa pr vssa vssa vdda vdda xp sky130_fd_sc_hd__and2_1
+Xxn pa prn vssa vssa vdda vdda xn sky130_fd_sc_hd__and2_1
+Xg1 pa pr d vssa vssa vdda vdda g1 sky130_fd_sc_hd__and3_1
+Xg2 pa pr dn vssa vssa vdda vdda g2 sky130_fd_sc_hd__and3_1
+Xg3 pa prn dn vssa vssa vdda vdda g3 sky130_fd_sc_hd__and3_1
+Xg4 pa prn d vssa vssa vdda vdda g4 sky130_fd_sc_hd__and3_1
+Xgd pa d vssa vssa vdda vdda gd sky130_fd_sc_hd__and2_1
+Xgdn pa dn vssa vssa vdda vdda gdn sky130_fd_sc_hd__and2_1
+
+* ---- strobes, reset, bitstream (D inverted)
+* the aligner's comparator evaluates while CLK8 is low (from mid-quarter) until lock, then rests: its job is
+* done, and a resting StrongARM draws nothing
+Xaclk ck lock vssa vssa vdda vdda aclk sky130_fd_sc_hd__nor2_1
+Xcmp pb vssa vssa vdda vdda cmpclk sky130_fd_sc_hd__buf_2
+Xrsti lock vssa vssa vdda vdda rsti sky130_fd_sc_hd__inv_2
+Xbs d vssa vssa vdda vdda bs sky130_fd_sc_hd__inv_1
+.ends npx_clkgen

@@ -1,0 +1,205 @@
+* npx_int1: first integrator of the modulator: chopped OTA, switches, C_S, C_REF (peak to peak), C_CTR, C_T.
+*
+* Per cycle n (architecture, "Measurement principle"), integrator 1 collects
+*   q = -C_S G w Re(M_eff) I0 + C_CTR R_S I0 + t C_T w L1 I0 - D C_REF (v_R(k) - v_R(k-2)) P
+* so that the bitstream mean is r = c - u + t tau, with
+*   u = C_S G w Re(M_eff) / (2 C_REF R_S),  c = C_CTR / (2 C_REF),  tau = C_T w L1 / (2 C_REF R_S).
+* Scaling (sensor model: w Re(M_eff) = 29.0 ohm with no target, 27.4 at 4 mm, 18.9 at 1 mm; R_S = 200 ohm;
+* preamp G = 8): u(no target) = 1.75 and c = 1.55 give readings of -0.20 (no target), -0.10 (4 mm) and
+* +0.41 (1 mm) at typical, a span of 51%, and keep every reading inside +-0.6 for K from 0.85 to 1.22.
+*   C_S   = 3.0 pF:  C_S G / C_REF = 2 u R_S / (w Re(M_eff)) = 24.1, so C_REF = 3.0 x 8 / 24.1 = 1.0 pF
+*   C_CTR = 3.1 pF:  c = 3.1 / 2.0 = 1.55
+*   C_T   = 22 fF units, 1+2+4+8 per side and a sign bit: tau = C_T w L1 / (2 C_REF R_S), w L1 = 32.6 ohm,
+*           so one unit is 0.18% FS (LSB <= 0.2% FS) and 15 units 2.7% FS (range >= +-2.5% FS)
+*   C_I1  = 4.0 pF:  the loop's largest state, 3.8 DAC steps (behavioural run of the loop), times one step
+*           C_REF x 0.48 V / C_I1 at the +20% drive step, gives 0.46 V: inside the OTA's +-0.6 V
+* Timing: C_REF pairs and C_CTR track v_R = DRV - PRIP in QB and open at the peak (pbe/tpe/tne fall at the CLK8
+* edge, then pb/tp/tn): bottom-plate sampling. They transfer in QA. C_S and C_T track in QA and open at the zero
+* crossing (pae, then pa); they transfer in QB. In a transfer the input plates are shorted together and the
+* top plates go to the OTA's summing nodes, straight or crossed (the sign).
+* Peak to peak DAC (R3): two pairs of C_REF per side. A0 and B0 both sample v_R when P = +1, A1 and B1 when
+* P = -1; in each QA the pair sampled last (A) transfers with sign D.P and the pair sampled a cycle earlier (B)
+* with sign -D.P: C_REF (v_R(k) - v_R(k-2)) P D, in which any DC of v_R cancels.
+* Chopping (R9): the OTA sits between two choppers switched by P (pr/prn), which change only in the gap
+* after QA; the integrating capacitors are outside them, so the OTA's offset charge alternates in sign each
+* cycle and lands at f_s/2, a zero of sinc3.
+* Reset: rsti shorts each C_I1 until the phase aligner has locked.
+*
+* Pins: trim4 = sign, trim3..trim0 = magnitude (sign-magnitude code t = (1 - 2 trim4) x trim[3:0]).
+.subckt npx_int1 vdda vssa prep pren drv prip vcmc trim4 trim3 trim2 trim1 trim0
++ pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 rsti o1p o1n vcm ib
+
+* ---- one complement per control line, for the transmission gates (kit inverters); P, its complement and
+* the static trim selections come in pairs already
+Xi_rsti rsti vssa vssa vdda vdda rsti_b sky130_fd_sc_hd__inv_1
+Xi_pa pa vssa vssa vdda vdda pa_b sky130_fd_sc_hd__inv_2
+Xi_pae pae vssa vssa vdda vdda pae_b sky130_fd_sc_hd__inv_2
+Xi_pb pb vssa vssa vdda vdda pb_b sky130_fd_sc_hd__inv_2
+Xi_tn tn vssa vssa vdda vdda tn_b sky130_fd_sc_hd__inv_2
+Xi_tp tp vssa vssa vdda vdda tp_b sky130_fd_sc_hd__inv_2
+Xi_pbe pbe vssa vssa vdda vdda pbe_b sky130_fd_sc_hd__inv_2
+Xi_xp xp vssa vssa vdda vdda xp_b sky130_fd_sc_hd__inv_2
+Xi_xn xn vssa vssa vdda vdda xn_b sky130_fd_sc_hd__inv_2
+Xi_tpe tpe vssa vssa vdda vdda tpe_b sky130_fd_sc_hd__inv_1
+Xi_g1 g1 vssa vssa vdda vdda g1_b sky130_fd_sc_hd__inv_1
+Xi_g2 g2 vssa vssa vdda vdda g2_b sky130_fd_sc_hd__inv_1
+Xi_tne tne vssa vssa vdda vdda tne_b sky130_fd_sc_hd__inv_1
+Xi_g3 g3 vssa vssa vdda vdda g3_b sky130_fd_sc_hd__inv_1
+Xi_g4 g4 vssa vssa vdda vdda g4_b sky130_fd_sc_hd__inv_1
+
+* ---- OTA and its choppers
+Xota vdda vssa ip in op on vcm ib pa pb npx_ota
+Xci1 vdda vssa vgp ip pr prn npx_sw w=4        $ input chopper, straight: 4 um keeps R_on (~300 ohm) small in the loop
+Xci2 vdda vssa vgn in pr prn npx_sw w=4
+Xci3 vdda vssa vgp in prn pr npx_sw w=4       $ input chopper, crossed
+Xci4 vdda vssa vgn ip prn pr npx_sw w=4
+Xco1 vdda vssa op o1p pr prn npx_sw w=4        $ output chopper, straight
+Xco2 vdda vssa on o1n pr prn npx_sw w=4
+Xco3 vdda vssa op o1n prn pr npx_sw w=4       $ output chopper, crossed
+Xco4 vdda vssa on o1p prn pr npx_sw w=4
+
+* ---- integrating capacitors (outside the choppers) and their reset
+XCIp vgp o1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57    $ C_I1 = 4.0 pF (2 fF/um2, edge +0.15 um)
+XCIn vgn o1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+Xrs1 vdda vssa vgp o1n rsti rsti_b npx_sw w=1
+Xrs2 vdda vssa vgn o1p rsti rsti_b npx_sw w=1
+
+* ---- C_S: samples the preamp output in QA, transfers in QB with sign P_n (= prn during QB)
+XCSp sp vgsp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58    $ C_S = 3.0 pF; top plate (first pin) to the summing side
+XCSn sn vgsn sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+Xs1 vdda vssa prep sp pa pa_b npx_sw w=2        $ 3 pF tracked through ~1 kohm: settles in ~3 ns of 120 ns
+Xs2 vdda vssa pren sn pa pa_b npx_sw w=2
+Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=2      $ top plate to vcm; opens first (bottom-plate sampling)
+Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=2
+Xs5 vdda vssa sp sn pb pb_b npx_sw w=2          $ transfer: input plates shorted
+Xs6 vdda vssa vgsp vgp tn tn_b npx_sw w=2       $ transfer straight (P_n = +1)
+Xs7 vdda vssa vgsn vgn tn tn_b npx_sw w=2
+Xs8 vdda vssa vgsp vgn tp tp_b npx_sw w=2       $ transfer crossed (P_n = -1)
+Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=2
+
+* ---- C_CTR: samples v_R in QB, transfers in QA with sign P_n
+XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=39.22 l=39.22    $ C_CTR = 3.1 pF: c = C_CTR / (2 C_REF) = 1.55
+XCCn cn vgcn sky130_fd_pr__cap_mim_m3_1 w=39.22 l=39.22
+Xc1 vdda vssa drv cp pb pb_b npx_sw w=2
+Xc2 vdda vssa prip cn pb pb_b npx_sw w=2
+Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=2
+Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=2
+Xc5 vdda vssa cp cn pa pa_b npx_sw w=2
+Xc6 vdda vssa vgcp vgp xp xp_b npx_sw w=2
+Xc7 vdda vssa vgcn vgn xp xp_b npx_sw w=2
+Xc8 vdda vssa vgcp vgn xn xn_b npx_sw w=2
+Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=2
+
+* ---- C_REF, peak to peak: A0/B0 track when P = +1 (tp), A1/B1 when P = -1 (tn)
+* A0: new sample when P = +1, sign +D: straight on g1 (pa.P.D), crossed on g2 (pa.P.!D)
+XA0p a0p vga0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ C_REF = 1.0 pF
+XA0n a0n vga0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xa01 vdda vssa drv a0p tp tp_b npx_sw w=1
+Xa02 vdda vssa prip a0n tp tp_b npx_sw w=1
+Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=1
+Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=1
+Xa05 vdda vssa a0p a0n xp xp_b npx_sw w=1
+Xa06 vdda vssa vga0p vgp g1 g1_b npx_sw w=1
+Xa07 vdda vssa vga0n vgn g1 g1_b npx_sw w=1
+Xa08 vdda vssa vga0p vgn g2 g2_b npx_sw w=1
+Xa09 vdda vssa vga0n vgp g2 g2_b npx_sw w=1
+* B1: sampled when P = -1, used a cycle later when P = +1 with sign -D: straight on g2, crossed on g1
+XB1p b1p vgb1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XB1n b1n vgb1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xb11 vdda vssa drv b1p tn tn_b npx_sw w=1
+Xb12 vdda vssa prip b1n tn tn_b npx_sw w=1
+Xb13 vdda vssa vgb1p vcm tne tne_b npx_sw w=1
+Xb14 vdda vssa vgb1n vcm tne tne_b npx_sw w=1
+Xb15 vdda vssa b1p b1n xp xp_b npx_sw w=1
+Xb16 vdda vssa vgb1p vgp g2 g2_b npx_sw w=1
+Xb17 vdda vssa vgb1n vgn g2 g2_b npx_sw w=1
+Xb18 vdda vssa vgb1p vgn g1 g1_b npx_sw w=1
+Xb19 vdda vssa vgb1n vgp g1 g1_b npx_sw w=1
+* A1: new sample when P = -1, sign -D: straight on g3 (pa.!P.!D), crossed on g4 (pa.!P.D)
+XA1p a1p vga1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XA1n a1n vga1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xa11 vdda vssa drv a1p tn tn_b npx_sw w=1
+Xa12 vdda vssa prip a1n tn tn_b npx_sw w=1
+Xa13 vdda vssa vga1p vcm tne tne_b npx_sw w=1
+Xa14 vdda vssa vga1n vcm tne tne_b npx_sw w=1
+Xa15 vdda vssa a1p a1n xn xn_b npx_sw w=1
+Xa16 vdda vssa vga1p vgp g3 g3_b npx_sw w=1
+Xa17 vdda vssa vga1n vgn g3 g3_b npx_sw w=1
+Xa18 vdda vssa vga1p vgn g4 g4_b npx_sw w=1
+Xa19 vdda vssa vga1n vgp g4 g4_b npx_sw w=1
+* B0: sampled when P = +1, used a cycle later when P = -1 with sign +D: straight on g4, crossed on g3
+XB0p b0p vgb0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XB0n b0n vgb0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xb01 vdda vssa drv b0p tp tp_b npx_sw w=1
+Xb02 vdda vssa prip b0n tp tp_b npx_sw w=1
+Xb03 vdda vssa vgb0p vcm tpe tpe_b npx_sw w=1
+Xb04 vdda vssa vgb0n vcm tpe tpe_b npx_sw w=1
+Xb05 vdda vssa b0p b0n xn xn_b npx_sw w=1
+Xb06 vdda vssa vgb0p vgp g4 g4_b npx_sw w=1
+Xb07 vdda vssa vgb0n vgn g4 g4_b npx_sw w=1
+Xb08 vdda vssa vgb0p vgn g3 g3_b npx_sw w=1
+Xb09 vdda vssa vgb0n vgp g3 g3_b npx_sw w=1
+
+* ---- C_T, the feedthrough trim: samples PRIP - VCMC with C_S's timing and sign (R4). Bit k's pair is
+* (22 fF x 2^k) per side; its input plates see (prip, vcmc) for a positive code, (vcmc, prip) for a negative
+* one, and (vcmc, vcmc) when the bit is 0. The selection is static (pins), made by kit gates.
+Xtsn trim4 vssa vssa vdda vdda tsgn_b sky130_fd_sc_hd__inv_1
+Xt0p trim0 tsgn_b vssa vssa vdda vdda t0p sky130_fd_sc_hd__and2_1
+Xt0n trim0 trim4 vssa vssa vdda vdda t0n sky130_fd_sc_hd__and2_1
+Xt1p trim1 tsgn_b vssa vssa vdda vdda t1p sky130_fd_sc_hd__and2_1
+Xt1n trim1 trim4 vssa vssa vdda vdda t1n sky130_fd_sc_hd__and2_1
+Xt2p trim2 tsgn_b vssa vssa vdda vdda t2p sky130_fd_sc_hd__and2_1
+Xt2n trim2 trim4 vssa vssa vdda vdda t2n sky130_fd_sc_hd__and2_1
+Xt3p trim3 tsgn_b vssa vssa vdda vdda t3p sky130_fd_sc_hd__and2_1
+Xt3n trim3 trim4 vssa vssa vdda vdda t3n sky130_fd_sc_hd__and2_1
+Xt0pi t0p vssa vssa vdda vdda t0pb sky130_fd_sc_hd__inv_1
+Xt0ni t0n vssa vssa vdda vdda t0nb sky130_fd_sc_hd__inv_1
+Xt1pi t1p vssa vssa vdda vdda t1pb sky130_fd_sc_hd__inv_1
+Xt1ni t1n vssa vssa vdda vdda t1nb sky130_fd_sc_hd__inv_1
+Xt2pi t2p vssa vssa vdda vdda t2pb sky130_fd_sc_hd__inv_1
+Xt2ni t2n vssa vssa vdda vdda t2nb sky130_fd_sc_hd__inv_1
+Xt3pi t3p vssa vssa vdda vdda t3pb sky130_fd_sc_hd__inv_1
+Xt3ni t3n vssa vssa vdda vdda t3nb sky130_fd_sc_hd__inv_1
+Xtm0a vdda vssa prip m0p t0p t0pb npx_sw w=0.5
+Xtm0b vdda vssa vcmc m0p t0pb t0p npx_sw w=0.5
+Xtm0c vdda vssa prip m0n t0n t0nb npx_sw w=0.5
+Xtm0d vdda vssa vcmc m0n t0nb t0n npx_sw w=0.5
+Xtm1a vdda vssa prip m1p t1p t1pb npx_sw w=0.5
+Xtm1b vdda vssa vcmc m1p t1pb t1p npx_sw w=0.5
+Xtm1c vdda vssa prip m1n t1n t1nb npx_sw w=0.5
+Xtm1d vdda vssa vcmc m1n t1nb t1n npx_sw w=0.5
+Xtm2a vdda vssa prip m2p t2p t2pb npx_sw w=0.5
+Xtm2b vdda vssa vcmc m2p t2pb t2p npx_sw w=0.5
+Xtm2c vdda vssa prip m2n t2n t2nb npx_sw w=0.5
+Xtm2d vdda vssa vcmc m2n t2nb t2n npx_sw w=0.5
+Xtm3a vdda vssa prip m3p t3p t3pb npx_sw w=0.5
+Xtm3b vdda vssa vcmc m3p t3pb t3p npx_sw w=0.5
+Xtm3c vdda vssa prip m3n t3n t3nb npx_sw w=0.5
+Xtm3d vdda vssa vcmc m3n t3nb t3n npx_sw w=0.5
+XT0p k0p vgtp sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17     $ 1 unit, 22 fF
+XT0n k0n vgtn sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
+XT1p k1p vgtp sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54     $ 2 units, 44 fF
+XT1n k1n vgtn sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54
+XT2p k2p vgtp sky130_fd_pr__cap_mim_m3_1 w=6.48 l=6.48     $ 4 units, 88 fF
+XT2n k2n vgtn sky130_fd_pr__cap_mim_m3_1 w=6.48 l=6.48
+XT3p k3p vgtp sky130_fd_pr__cap_mim_m3_1 w=9.23 l=9.23     $ 8 units, 176 fF
+XT3n k3n vgtn sky130_fd_pr__cap_mim_m3_1 w=9.23 l=9.23
+Xk0a vdda vssa m0p k0p pa pa_b npx_sw w=0.5
+Xk0b vdda vssa m0n k0n pa pa_b npx_sw w=0.5
+Xk0c vdda vssa k0p k0n pb pb_b npx_sw w=0.5
+Xk1a vdda vssa m1p k1p pa pa_b npx_sw w=0.5
+Xk1b vdda vssa m1n k1n pa pa_b npx_sw w=0.5
+Xk1c vdda vssa k1p k1n pb pb_b npx_sw w=0.5
+Xk2a vdda vssa m2p k2p pa pa_b npx_sw w=0.5
+Xk2b vdda vssa m2n k2n pa pa_b npx_sw w=0.5
+Xk2c vdda vssa k2p k2n pb pb_b npx_sw w=0.5
+Xk3a vdda vssa m3p k3p pa pa_b npx_sw w=0.5
+Xk3b vdda vssa m3n k3n pa pa_b npx_sw w=0.5
+Xk3c vdda vssa k3p k3n pb pb_b npx_sw w=0.5
+Xkt1 vdda vssa vgtp vcm pae pae_b npx_sw w=1
+Xkt2 vdda vssa vgtn vcm pae pae_b npx_sw w=1
+Xkt3 vdda vssa vgtp vgp tn tn_b npx_sw w=1
+Xkt4 vdda vssa vgtn vgn tn tn_b npx_sw w=1
+Xkt5 vdda vssa vgtp vgn tp tp_b npx_sw w=1
+Xkt6 vdda vssa vgtn vgp tp tp_b npx_sw w=1
+.ends npx_int1

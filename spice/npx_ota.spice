@@ -1,0 +1,105 @@
+* npx_ota: fully differential two-stage Miller OTA with switched-capacitor CMFB (integrators 1 and 2).
+*
+* Stage 1: LVT NMOS pair (m1/m2) with NMOS cascodes (m1c/m2c) into long PMOS loads (m3/m4). The loads'
+*   gates sit at cm1, the midpoint of two 500 kohm poly resistors across the stage-1 outputs: a diode for
+*   common mode, current sources for the difference. Stage 1 so needs no CMFB of its own; its output common
+*   mode is VDD - VSG(m3), which biases the second stage like a mirror, and V_SD(m3) = VSG(m3) keeps the
+*   loads out of the LVT PMOS's low-ro region (it needs V_SD >~ 0.5 V). A PMOS cascode does not fit there:
+*   at ss_hot VSG(m3) is about 0.5 V (docs/notes/ota-stage1-cascode-headroom.md).
+* Stage 2: PMOS common source (m5/m6) into cascoded NMOS sinks (m7/m7c, m8/m8c); the sinks' gates are the
+*   SC CMFB's control node cmfb.
+* Compensation: Miller Cc = 2.9 pF with a 2.6 kohm poly zero resistor Rz per side (MIM cap_mim_m3_1).
+* Cascode gates: vbnc = V(tail) + Ir Rd + VGS(md) with Ir of about 6 uA (mpa copies m3), so that
+*   V_DS(m1) = Ir Rd = 0.24 V rides on the pair's own tail node; the sinks' cascodes sit at
+*   ib = V(vbn) + 5 uA x Rib, so that V_DS(m7) is about 0.18 V.
+* SC CMFB (Castello): Cf from each output to cmfb; Cs alternately across (vcm, vbn) on phi_a and across
+*   (out, cmfb) on phi_b, so that in steady state V(cmfb) - V(vbn) = Vocm - V(vcm).
+* Operating point at tt, ib = 5 uA: tail 237 uA (116 uA per side, gm1 = 2.1 mS), stage 2 175 uA per side
+*   (gm5 = 0.9 mS), supply 0.59 mA; stage gains 340 and 37.
+*
+* Junctions: AD = AS = 0.29 um x W, PD = PS = 2 W + 0.58 um x nf (one 0.29 um strip per finger side).
+* Bias: 5 uA into ib.
+*
+.subckt npx_ota vdda vssa inp inn outp outn vcm ib phi_a phi_b
+
+* ---- bias ---------------------------------------------------------------------------------------------
+* Rib: 41 kohm, 0.2 V above vbn for the sink cascodes. mb1: 5 uA at 1 uA/um, L = 1 um; the tail and
+* the sinks copy this density.
+XRib  ib vbn vssa sky130_fd_pr__res_high_po w=0.35 l=40
+Xmb1  vbn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58} ps={2*5+0.58}
+* vbnc: mpa (about 1/19 of m3) sources about 6 uA into md (m1c's density) and Rd (41 kohm) into the tail.
+Xmpa  vbnc g3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=3 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58*1} ps={2*5+0.58*1}
+Xmd   vbnc vbnc nd1 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad={0.29*3} as={0.29*3} pd={2*3+0.58*1} ps={2*3+0.58*1}
+XRd   nd1 tail vssa sky130_fd_pr__res_high_po w=0.35 l=40
+
+* ---- stage 1 ------------------------------------------------------------------------------------------
+* Tail: 250 uA nominal (50 x mb1; 237 uA at its V_DS), about 6 uA of it the vbnc branch.
+Xm0   tail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=25 ad={0.29*250} as={0.29*250} pd={2*250+0.58*25} ps={2*250+0.58*25}
+* Pair: gm/ID about 18 (tt), 15 (ss_hot): gm1 of 2.1 mS (tt), 1.66 mS (ss_hot) for <= 8 nV/rtHz at 1 MHz
+* at ss_hot (the model's thermal noise is about 1.7 x 4kT/gm); LVT so that the tail keeps 0.16 V at
+* ss_cold with vcm = 0.81 V.
+Xm1   x1a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
+Xm2   x1b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
+Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
+Xm2c  o1b vbnc x1b vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
+* Loads: L = 3 um for ro (about 300 kohm) and a low gm/ID (5.5), so that they add about 25% to the pair's
+* noise power; their area keeps their flicker noise low.
+Xm3   o1a g3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
+Xm4   o1b g3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
+* Common-mode sense: 2 x 500 kohm, above the stage's other output resistances. Ccm (200 fF each) puts a
+* zero at 1.6 MHz against the pole of 250 kohm with the loads' gate capacitance: without it this local CM
+* loop (gain about 100) peaks near 2 MHz (docs/notes/ota-stage1-cm-peaking.md).
+XRcma o1a cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRcmb o1b cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XCcma o1a cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCcmb o1b cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Loop-gain probe points (0 V): stage 1's CM loop and the CMFB loop.
+Vpcm1 cm1 g3 DC 0
+
+* ---- stage 2 ------------------------------------------------------------------------------------------
+* m5/m6: 155 to 200 uA each at VSG(m3) over the corners: gm5 of 0.7 to 1.1 mS for the second pole against
+* about 4.4 pF of load; L = 0.75 um for gm ro near 35.
+Xm5   outp o1a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=28 l=0.75 nf=4 ad={0.29*28} as={0.29*28} pd={2*28+0.58*4} ps={2*28+0.58*4}
+Xm6   outn o1b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=28 l=0.75 nf=4 ad={0.29*28} as={0.29*28} pd={2*28+0.58*4} ps={2*28+0.58*4}
+* Sinks: mb1's density (1 uA/um at V(cmfb) = V(vbn)), cascoded so that stage 2's gain is m5's gm ro.
+Xm7   x2a cmg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
+Xm8   x2b cmg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
+Xm7c  outp ib x2a vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
+Xm8c  outn ib x2b vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
+
+* ---- Miller compensation ---------------------------------------------------------------------------
+* Cc = 2.9 pF (38 um square): loop unity gain about 28 MHz at ss_hot (beta = 0.38), for 0.05% settling
+* in 46 ns; Rz = 2.6 kohm (about 2.5/gm5) puts a left-half-plane zero near the second pole:
+* PM 72 deg at ss_cold and ss_hot. Longer Rz lifts ss_hot and costs ss_cold, where gm1 is 1.4x higher.
+XCca  outp nza sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCcb  outn nzb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XRza  nza o1a vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
+XRzb  nzb o1b vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
+
+* ---- SC common-mode feedback ----------------------------------------------------------------------
+* Cf = 200 fF sense (its divider with the sinks' gates sets the CM loop gain, about 50 dB), Cs = 50 fF
+* refresh: each phi_b moves the stored level a quarter of the way toward its target.
+Vpcmf cmfb cmg DC 0
+XCfa  outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCfb  outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCsa  sa1 sa2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCsb  sb1 sb2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Inverted phases for the PMOS halves of the output-side transmission gates.
+Xiap  phi_an phi_a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xian  phi_an phi_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xibp  phi_bn phi_b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xibn  phi_bn phi_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+* Output side (0.5 to 1.1 V): transmission gates. Control side (near 0.55 V): NMOS only.
+Xsa1n sa1 phi_a vcm  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsa1p sa1 phi_an vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xsa2  sa2 phi_a vbn  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsa3n sa1 phi_b outp vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsa3p sa1 phi_bn outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xsa4  sa2 phi_b cmfb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsb1n sb1 phi_a vcm  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsb1p sb1 phi_an vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xsb2  sb2 phi_a vbn  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsb3n sb1 phi_b outn vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+Xsb3p sb1 phi_bn outn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xsb4  sb2 phi_b cmfb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+.ends npx_ota

@@ -1,0 +1,13 @@
+# Preamp bench: transient failing at t = 0
+
+**Symptom.** The bench transient stopped at its first step ("timestep too small", at node iba, then
+xb.vbp, then others) at some corners and input amplitudes, not at others.
+
+**Cause.** The operating-point servo of the SC CMFB was a 1e6 H inductor: at a 1e-16 s step its
+companion resistance is 1e22 ohm against femtoampere branches (pseudo-resistors), and the matrix
+became ill-conditioned; the undecoupled ib node (a current source into a diode) was the first to
+fail.
+
+**Fix.** Servo inductor of 1e3 H (still 6e8 ohm at 100 kHz) and a 1 pF MIM capacitor on ib inside
+the cell (a bias node worth decoupling anyway). The transient also starts cleanly without any servo:
+the cell alone settles its output CM within 1 us from the simulator's operating point.
