@@ -4,7 +4,7 @@ npx_bias: operating point, start-up from supply ramps, outputs
 * final value and the start-up injector must be off afterwards (its gate within 0.1 V of vdda).
 .param tr=1n
 Vdd vdda 0 pwl(0 0 {tr} {vdd})
-Xb vdda 0 ib1 ib2 ib3 ib4 vcm vcmc npx_bias
+Xb vdda 0 ib1 ib2 ib3 ib4 vcmc npx_bias
 Vm1 ib1 d1 0
 XD1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,15 +37,14 @@ let startup_spread_pct = 100*(ibs/3 - ibmin)/(ibs/3)
 echo "startup_spread_pct = $&startup_spread_pct"
 echo "startup_vsg_v = $&vsgmax"
 * ---- operating point (after the slowest ramp)
-meas tran vcmv find v(vcm) at=$&tstop
 meas tran vcmcv find v(vcmc) at=$&tstop
 meas tran idd avg i(Vdd) from=$&tfrom to=$&tstop
 let ib_ua = ib_end*1e6
-let vcm_err_mv = abs(vcmv - 0.5*v(vdda)[length(v(vdda))-1])*1000
+let vcmc_err_mv = abs(vcmcv - 0.5*v(vdda)[length(v(vdda))-1])*1000
 let vcmc_v = vcmcv
 let supply_ua = -idd*1e6
 echo "ib_ua = $&ib_ua"
-echo "vcm_err_mv = $&vcm_err_mv"
+echo "vcmc_err_mv = $&vcmc_err_mv"
 echo "vcmc_v = $&vcmc_v"
 echo "supply_ua = $&supply_ua"
 .endc

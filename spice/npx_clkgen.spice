@@ -8,7 +8,8 @@
 * Phase aligner (R11): the second comparator strobes DRV-PRIP at CLK8's falling edges (mid-quarter) and its
 * latch gives sgn = sign of the current. The mid-quarter signs run +,+,-,- for k = 1,2,3,0 (mod 4), so a
 * change from - (held in s1 since the last edge) to + (sgn now) at edge k means k = 1: the counter is
-* loaded with q = 1 there and counts freely from then on (lock). RST_N, synchronised to CLK8, clears all.
+* loaded with q = 1 there (lock). RST_N, synchronised to CLK8, clears the counter, the aligner and lock;
+* from its release the phases run, unaligned until lock, while the integrators are held in reset (rsti).
 *
 * Outputs:
 *   pa, pb      : non-overlapping phases, high in QA / QB (gap >= 3 ns at ff_cold: an RC section)
@@ -44,17 +45,20 @@ Xfnd v1 s1n sgn vssa vssa vdda vdda found sky130_fd_sc_hd__and3_1
 Xlkor lock found vssa vssa vdda vdda lockd sky130_fd_sc_hd__or2_1
 Xlock ck lockd rs vssa vssa vdda vdda lock sky130_fd_sc_hd__dfrtp_1
 
-* ---- quarter counter: held at q = 1 until lock, then counts. q0' = !(lock.q0), q1' = lock.(q1 ^ q0)
-Xq0n lock q0 vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
+* ---- quarter counter: cleared by RST_N, counts from its release (the phases run, unaligned, while the
+* integrators are held in reset); the aligner loads q = 1 once, at the edge where it finds k = 1.
+* q0' = !q0 or 1 on load; q1' = q1 ^ q0 or 0 on load.
+Xlki lock vssa vssa vdda vdda lockb sky130_fd_sc_hd__inv_1
+Xld found lockb vssa vssa vdda vdda loadb sky130_fd_sc_hd__nand2_1
+Xq0n loadb q0 vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
 Xq1x q1 q0 vssa vssa vdda vdda q1x sky130_fd_sc_hd__xor2_1
-Xq1a lock q1x vssa vssa vdda vdda q1d sky130_fd_sc_hd__and2_1
+Xq1a loadb q1x vssa vssa vdda vdda q1d sky130_fd_sc_hd__and2_1
 Xq0 ck q0d rs vssa vssa vdda vdda q0 sky130_fd_sc_hd__dfrtp_1
 Xq1 ck q1d rs vssa vssa vdda vdda q1 sky130_fd_sc_hd__dfrtp_1
 
-* ---- quarter flags: xa in QA, xb in QB, both low before lock
-Xq0i q0 vssa vssa vdda vdda q0b sky130_fd_sc_hd__inv_1
-Xxa lock q0 vssa vssa vdda vdda xa sky130_fd_sc_hd__and2_1
-Xxb lock q0b vssa vssa vdda vdda xb sky130_fd_sc_hd__and2_1
+* ---- quarter flags: xa in QA (q odd), xb in QB
+Xq0i q0 vssa vssa vdda vdda xb sky130_fd_sc_hd__inv_1
+Xxa q0 vssa vssa vdda vdda xa sky130_fd_sc_hd__buf_1
 
 * ---- non-overlapping phases. pa = xa_d . !pb_d, pb = xb_d . !pa_d.
 * Delays are RC sections (res_high_po into a MIM capacitor between two inverters): one section costs four

@@ -1,11 +1,10 @@
-# Driver: composite A at ss_hot (open)
+# Driver: composite A at ss_hot
 
-**Failure.** At ss_hot, 1.2x: HD3 -48.9 dBc and the phase of i 1.26 deg behind -v(car) (tt 0.73), so the
-spread over corners is 0.72 deg against 0.5.
+**Failure (first cut).** At ss_hot, 1.2x: HD3 -48.9 dBc and the phase of i 1.26 deg behind -v(car).
 
-**Cause.** At 125 C the LVT devices need V_DSAT of 0.29 V (composite PMOS) and 0.18 V (its cascode), which
-leaves X about 0.1 V of room below composite A's cascode; X swings 55 mV at ss_hot (the loop's gain at 2 MHz is
-lowest there, 33 dB), so A's cascode touches triode at the peaks and A lags by 1.3 deg.
+**Cause.** A's cascode had 0.1 V of room below X at 125 C and X swung 55 mV (loop gain 33 dB at 2 MHz).
 
-**To do.** More loop gain at 2 MHz (see driver-x-loop.md), or set X from a replica of composite A's headroom
-instead of a fixed 0.45 vdda.
+**Fix.** X now swings 15 to 25 mV (the loop's zero sits at X, driver-x-loop.md): A's cascode keeps 0.2 V. The
+remaining ss_hot HD3 (about -53 dBc) comes from the loop error, not the composites (their own h3 is -60 dBc),
+and an HD2 of about -47 dBc from the PMOS output cascode touching triode at the top of drv (vcp tracks the
+outputs' V_DSAT poorly at 125 C): open.

@@ -1,15 +1,15 @@
-# Driver: X-loop phase margin (open)
+# Driver: X-loop phase margin
 
-**Failure.** The loop that holds X (error amp -> gp, floating pair -> gn -> replicas -> X) has 1 to 5 deg of
-phase margin at +-1.2 mA output at tt, ss_cold and ff_cold (bench figure xloop_pm_deg), 22 deg at ss_hot,
-25 to 30 deg at zero current. Before the amp's loads were shortened, ff_cold showed 100 MHz bursts of +-0.5 V
-on drv near the current peaks; the committed deck shows none, but the margin is not there.
+**Failure (first cut).** The loop that holds X (error amp -> gp, floating pair -> gn -> replicas -> X) had 1 to 5
+deg of phase margin at +-1.2 mA output at tt, ss_cold and ff_cold (xloop_pm_deg), 22 deg at ss_hot.
 
-**Cause.** A type-2 loop: X (0.15 pF, no shunt) and the gate node (1.7 pF of output gate + 5 pF) both integrate,
-the zero from 860 ohm + 5 pF sits near the crossover, and the replicas' gm moves 7x over the class-AB cycle,
-so the crossover moves from 30 to 150 MHz. An RC at X stole 1.5 % of the signal current; a larger gate-node
-RC or less amp gm gave 40 to 60 deg but let X swing 80 mV, which pushed composite A's cascode out of
-saturation (HD3 -27 to -33 dBc).
+**Cause.** A type-2 loop whose zero was an RC on the gate node (860 ohm + 5 pF): the pole of that resistor with
+the 1.7 pF of output gates (109 MHz) sat at the crossover, and the crossover moved 7x with the replicas' gm over
+the class-AB cycle (replicas idling at 3.3 uA, deep weak inversion).
 
-**To do.** Drive gp/gn through a buffer so that the amp sees a small node (the crossover can then be set by a
-small capacitor), or hold X with a common-gate stage and keep the loop for DC only.
+**Fix (second cut).** Common-gate at X was rejected: X held by followers is a current mirror into the output
+gates, whose pole (gm/C_gate, about 10 MHz at idle) lags 10 deg at 2 MHz and moves with the current. A buffer on
+the gate nodes needs about 2 mS (over 100 uA) to beat 1 pF at 300 MHz. Kept the voltage loop and moved the zero:
+the gate node integrates on the output gates alone (PMOS outputs at L 0.35, 0.6 pF), X integrates on 2.5 pF
+through 3.9 kohm (zero 16 MHz, pole with X's own 0.2 pF near 200 MHz). Replicas idle at 10 uA (gm moves 3x, not
+7x). PM 47.6 to 49.3 deg over the 1.2x swing at every corner; no ringing (ring_mv 1.9 to 3.0 mV).
