@@ -1,8 +1,10 @@
 """Reading a recorded Nowprox transient: the bitstream, cycle by cycle, and its sinc3 readings.
 
-A deck saves, with `wrdata FILE v(bs) v(xdut.pa) ...`, the bitstream pin and phase A of the modulator. One bit is
-taken per modulator cycle, in the middle of QA (60 ns after phase A rises), where bs holds the decision of the
-cycle before. Bit 0 is the first cycle after the phase aligner has locked (the first rise of phase A).
+A deck saves, with `wrdata FILE v(bs) v(xdut.pa) v(xdut.rsti) ...`, the bitstream pin, phase A of the modulator
+and the integrators' reset, which falls when the phase aligner locks. One bit is taken per modulator cycle, in
+the middle of QA (60 ns after phase A rises), where bs holds the decision of the cycle before. Bit 0 is the first
+cycle after lock. The phases run, unaligned, from RST_N's release; the aligner's load makes one cycle 375 ns
+long; from lock on, every cycle must last 250 ns.
 """
 import os
 
@@ -30,11 +32,21 @@ def rising(t, x, th):
     return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
 
 
-def bits(t, bs, pa, vdd):
-    """+1/-1 per modulator cycle from the first rise of phase A on."""
+def lock_time(t, rsti, vdd):
+    """When the integrators' reset falls (the aligner's lock)."""
+    low = np.where(rsti < vdd / 2)[0]
+    low = low[t[low] > 0]
+    if not len(low):
+        raise SystemExit("the phase aligner never locked (the integrators' reset stayed high)")
+    return t[low[0]]
+
+
+def bits(t, bs, pa, rsti, vdd):
+    """+1/-1 per modulator cycle from the first rise of phase A after lock."""
     edges = rising(t, pa, vdd / 2)
+    edges = edges[edges > lock_time(t, rsti, vdd)]
     if len(edges) < 2:
-        raise SystemExit("phase A never ran: the phase aligner did not lock")
+        raise SystemExit("phase A did not run after lock")
     period = np.diff(edges)
     bad = np.where(np.abs(period - T_CYCLE) > 5e-9)[0]
     if len(bad):

@@ -2,9 +2,9 @@ npx_ota in integrator 1 during a transfer: loop gains, gain, noise, settling, of
 * Per side: C_I1 = 4 pF from each output to the opposite input (through the loop-gain probe), 6 pF of
 * sampling capacitors and parasitics from each input to an AC ground (gp, gn), 1.5 pF load on each output.
 * 10 Gohm across each C_I1 gives the operating point (unity DC feedback); its corner is at 4 Hz.
-* The SC CMFB has no DC path: for op, ac and noise, Bcm adds its time-averaged equivalent (Cs at 4 MHz on
-* each side, 0.4 uS) toward the CMFB's steady state V(cmfb) - V(vbn) = Vocm - V(vcm); the transients run
-* the switched capacitors themselves and keep only 1 nS of it.
+* The CMFB is continuous-time (spice/npx_ota.spice), so op, ac and noise see it as it is.
+* Reset switches across each C_I1 (1 kohm when closed, as npx_int1's; ideal, so that no junction leakage
+* reaches the 10 Gohm paths) are open except in the start-up check.
 * Figures:
 *   dc_gain_db   OTA open-loop gain found in the loop, 20 log |Vod / Vid| at 10 Hz (outputs at vcm);
 *   gain_swing_db the same with the outputs held at vcm +-0.3 V (0.6 V differential), inputs at vcm;
@@ -16,20 +16,29 @@ npx_ota in integrator 1 during a transfer: loop gains, gain, noise, settling, of
 *   noise_nv     input-referred at 1 MHz (.noise, series source at inp);
 *   settle_ns    0.05% settling of a 0.25 V differential output step (C_S bottom plates step by 83 mV);
 *   nonlin_pct   largest difference, in % of the step, of that response from a 10x smaller step's, scaled:
-*                slewing shows here;
-*   offset_mv    |Vod| with unity DC feedback (= input-referred offset); supply_ma from vdda (with ib).
+*                slewing shows here; cm_step_mv the largest output CM excursion in that step;
+*   offset_mv    |Vod| with unity DC feedback (= input-referred offset); supply_ma from vdda (with ib);
+*                vocm_err_mv |output CM - vcm| in that operating point;
+*   cm_op_err_mv |output CM - vcm| in a plain operating point (no .ic, no nodeset) with the reset switches
+*                closed (out_p to in_n, out_n to in_p), phi_b high and phi_a low: how a whole-circuit run
+*                starts;
+*   cm_settle_err_mv |output CM - vcm| 1 us after the phases start (reset still closed), cm_peak_mv the
+*                largest |output CM - vcm| from the phases' start until 0.25 us after the reset opens.
 * The bias spread: signoff sim ... ota --at ibias=3.5e-6,7e-6.
 
 .param ibias=5u
-.param gcm=0.4u
 .param dstep=0.08333
+.param rsth=0
 
 Vdda vdda 0 {vdd}
 Vcm  vcm 0 {vdd/2}
 Iib  vdda ib {ibias}
-* CMFB phases: 4 MHz, 120 ns high, 4 ns gaps, 1 ns edges; phi_a high at t = 0 (and in op, ac, noise)
-Vpa phi_a 0 PULSE({vdd} 0 120n 1n 1n 129n 250n)
-Vpb phi_b 0 PULSE(0 {vdd} 125n 1n 1n 119n 250n)
+* Phases as in the modulator while RST_N is low (phi_b high, phi_a low: op, ac, noise); from 100 ns on,
+* 4 MHz, 119 ns high, 4 ns gaps, 1 ns edges
+Vpa phi_a 0 PULSE(0 {vdd} 105n 1n 1n 119n 250n)
+Vpb phi_b 0 PULSE({vdd} 0 100n 1n 1n 129n 250n)
+* integrator reset: rst = 1 closed, 0 open; open except in the start-up check (rsth = 1: closed until 1.2 us)
+Vrst rst 0 PWL(0 {rsth} 1.2u {rsth} 1.201u 0)
 
 Xdut vdda 0 xinp inn op on vcm ib phi_a phi_b npx_ota
 * series source at inp for .noise (0 V)
@@ -56,12 +65,11 @@ CSp inp gp 6p
 CSn inn gn 6p
 CLp fp 0 1.5p
 CLn fn 0 1.5p
+Brs1 fp inn I = 1e-3*v(rst)*(v(fp)-v(inn))
+Brs2 fn inp I = 1e-3*v(rst)*(v(fn)-v(inp))
 * AC ground of the sampling capacitors; steps by -dstep / +dstep at 503 ns (output step 3 dstep diff)
 Vgp gp 0 PULSE({vdd/2} {vdd/2-dstep} 503n 1n 1n 1u 2u)
 Vgn gn 0 PULSE({vdd/2} {vdd/2+dstep} 503n 1n 1n 1u 2u)
-
-* time-averaged SC CMFB (see above)
-Bcm 0 xdut.cmfb I = {gcm}*((v(op)+v(on))/2 - v(vcm) - v(xdut.cmfb) + v(xdut.vbn))
 
 .control
 set width=300
@@ -69,7 +77,7 @@ set width=300
 op
 let supply_ma = -i(vdda)*1e3
 let offset_mv = abs(v(op)-v(on))*1e3
-let vocm_err_mv = ((v(op)+v(on))/2 - v(vcm))*1e3
+let vocm_err_mv = abs((v(op)+v(on))/2 - v(vcm))*1e3
 echo "supply_ma = $&supply_ma"
 echo "offset_mv = $&offset_mv"
 echo "vocm_err_mv = $&vocm_err_mv"
@@ -179,12 +187,14 @@ alter vswn dc = 0
 alter vzp ac = 0
 alter vzn ac = 0
 
-* ---------------- settling (switched CMFB running)
-alterparam gcm = 1e-9
-reset
-save v(op) v(on)
+* ---------------- settling
+save v(op) v(on) v(vcm)
 tran 0.05n 640n 0 0.05n
 let vd = v(op)-v(on)
+let cmo = (v(op)+v(on))/2 - v(vcm)
+meas tran cmo0 find cmo at=500n
+let cmx = abs(cmo-cmo0)*1e3
+meas tran cm_step_mv max cmx from=503n to=613n
 meas tran vd0 find vd at=500n
 meas tran vdf find vd at=613n
 let err = abs(vd-vdf)
@@ -210,5 +220,21 @@ let dn = abs(vsn - {$plbig}.vdn)
 meas tran nl max dn from=503n to=613n
 let nonlin_pct = nl*100
 echo "nonlin_pct = $&nonlin_pct"
+
+* ---------------- start-up: plain operating point in reset (phi_b high, phi_a low), then the phases start
+* at 100 ns and the reset opens at 1.2 us; no C_S step
+alterparam rsth = 1
+alterparam dstep = 0
+reset
+op
+let cm_op_err_mv = abs((v(op)+v(on))/2 - v(vcm))*1e3
+echo "cm_op_err_mv = $&cm_op_err_mv"
+save v(op) v(on) v(vcm)
+tran 0.1n 1.45u
+let cme = abs((v(op)+v(on))/2 - v(vcm))*1e3
+meas tran cm_settle_err_mv find cme at=1.1u
+meas tran cm_peak_mv max cme from=100n to=1.45u
+echo "cm_settle_err_mv = $&cm_settle_err_mv"
+echo "cm_peak_mv = $&cm_peak_mv"
 .endc
 .end

@@ -15,17 +15,18 @@
 *   pa, pb      : non-overlapping phases, high in QA / QB (gap >= 3 ns at ff_cold: an RC section)
 *   pae, pbe    : early copies that fall at the CLK8 edge itself, before pa/pb: the sampling instants
 *                 (top-plate switches open on these, input switches on pa/pb: bottom-plate sampling)
-*   pr, prn     : polarity P and its complement, changed only in the gap after pa falls
+*   pr, prn     : polarity P for the OTA's choppers, changed at mid-QA (CLK8's falling edge)
 *   tp, tpe, tn, tne : pb/pbe gated by P or by its complement (C_REF tracking pairs; C_S/C_T transfer sign)
 *   xp, xn      : pa gated by P / by its complement (C_REF input short, C_CTR transfer sign)
 *   g1..g4      : pa.P.D, pa.P.!D, pa.!P.!D, pa.!P.D: C_REF transfer with the sign D (x) P
 *   gd, gdn     : pa.D, pa.!D: integrator 2's DAC
-*   cmpclk      : loop comparator strobe (evaluates in QB, when integrator 2 is still)
+*   cmpclk      : loop comparator strobe: high in the second half of QB (integrator 2 is still; D is ready
+*                 62 ns before the next QA uses it)
 *   aclk        : aligner comparator strobe: CLK8 inverted (evaluates from mid-quarter) until lock, then low
 *   rsti        : integrator reset, high until the counter is locked
 *   bs          : bitstream, the complement of the loop's decision D (whose DAC charge opposes C_CTR's), so
-*                 that its mean is r = c - u, rising as the target nears; valid from about 10 ns into QB
-*                 until the next QB (sample it in QA)
+*                 that its mean is r = c - u, rising as the target nears; valid from a few ns after mid-QB
+*                 until the next mid-QB (sample it in QA)
 .subckt npx_clkgen vdda vssa clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4
 + gd gdn cmpclk aclk rsti bs
 
@@ -91,22 +92,36 @@ Xpb2 pb_r vssa vssa vdda vdda pbnd sky130_fd_sc_hd__inv_1
 Xae xa pa vssa vssa vdda vdda pae sky130_fd_sc_hd__and2_1
 Xbe xb pb vssa vssa vdda vdda pbe sky130_fd_sc_hd__and2_1
 
-* ---- polarity: P = !q1, taken when pa falls (in the gap), so no gated phase glitches
-Xq1i q1 vssa vssa vdda vdda q1b sky130_fd_sc_hd__inv_1
-Xpr pan q1b rs vssa vssa vdda vdda pr sky130_fd_sc_hd__dfrtp_1
+* ---- polarity P, three copies, each changing only while the phases it gates are low, and each from a
+* flip-flop clocked by a CLK8 edge (a flip-flop clocked by an internal phase, as the first cut's was, lost a
+* toggle now and then in ngspice: docs/notes/clkgen-polarity-glitch.md):
+*   ppb = !q1           changes at even edges (QA to QB), while pb is low: gates pb (C_REF tracking, C_S and
+*                       C_T transfer signs)
+*   ppa = q1 ^ q0, registered, changes at odd edges (QB to QA), while pa is low: gates pa (C_REF and C_CTR
+*                       transfer signs)
+*   pr  = ppa taken at CLK8's falling edge, mid-QA: the OTA's choppers flip there, and the transfer re-settles
+*                       in the 62 ns left (both choppers flip together, so no charge leaves the summing nodes)
+* All three hold P_n for the quarters of cycle n that they serve.
+Xppb q1 vssa vssa vdda vdda ppb sky130_fd_sc_hd__inv_2
+Xppbn ppb vssa vssa vdda vdda ppbn sky130_fd_sc_hd__inv_2
+Xpax q1d q0d vssa vssa vdda vdda ppad sky130_fd_sc_hd__xor2_1
+Xppa ck ppad rs vssa vssa vdda vdda ppa sky130_fd_sc_hd__dfrtp_1
+Xppan ppa vssa vssa vdda vdda ppan sky130_fd_sc_hd__inv_2
+Xckn ck vssa vssa vdda vdda ckn sky130_fd_sc_hd__inv_1
+Xpr ckn ppa rs vssa vssa vdda vdda pr sky130_fd_sc_hd__dfrtp_1
 Xpri pr vssa vssa vdda vdda prn sky130_fd_sc_hd__inv_1
 
 * ---- gated phases
-Xtp pb pr vssa vssa vdda vdda tp sky130_fd_sc_hd__and2_1
-Xtpe pbe pr vssa vssa vdda vdda tpe sky130_fd_sc_hd__and2_1
-Xtn pb prn vssa vssa vdda vdda tn sky130_fd_sc_hd__and2_1
-Xtne pbe prn vssa vssa vdda vdda tne sky130_fd_sc_hd__and2_1
-Xxp pa pr vssa vssa vdda vdda xp sky130_fd_sc_hd__and2_1
-Xxn pa prn vssa vssa vdda vdda xn sky130_fd_sc_hd__and2_1
-Xg1 pa pr d vssa vssa vdda vdda g1 sky130_fd_sc_hd__and3_1
-Xg2 pa pr dn vssa vssa vdda vdda g2 sky130_fd_sc_hd__and3_1
-Xg3 pa prn dn vssa vssa vdda vdda g3 sky130_fd_sc_hd__and3_1
-Xg4 pa prn d vssa vssa vdda vdda g4 sky130_fd_sc_hd__and3_1
+Xtp pb ppb vssa vssa vdda vdda tp sky130_fd_sc_hd__and2_1
+Xtpe pbe ppb vssa vssa vdda vdda tpe sky130_fd_sc_hd__and2_1
+Xtn pb ppbn vssa vssa vdda vdda tn sky130_fd_sc_hd__and2_1
+Xtne pbe ppbn vssa vssa vdda vdda tne sky130_fd_sc_hd__and2_1
+Xxp pa ppa vssa vssa vdda vdda xp sky130_fd_sc_hd__and2_1
+Xxn pa ppan vssa vssa vdda vdda xn sky130_fd_sc_hd__and2_1
+Xg1 pa ppa d vssa vssa vdda vdda g1 sky130_fd_sc_hd__and3_1
+Xg2 pa ppa dn vssa vssa vdda vdda g2 sky130_fd_sc_hd__and3_1
+Xg3 pa ppan dn vssa vssa vdda vdda g3 sky130_fd_sc_hd__and3_1
+Xg4 pa ppan d vssa vssa vdda vdda g4 sky130_fd_sc_hd__and3_1
 Xgd pa d vssa vssa vdda vdda gd sky130_fd_sc_hd__and2_1
 Xgdn pa dn vssa vssa vdda vdda gdn sky130_fd_sc_hd__and2_1
 
@@ -114,7 +129,11 @@ Xgdn pa dn vssa vssa vdda vdda gdn sky130_fd_sc_hd__and2_1
 * the aligner's comparator evaluates while CLK8 is low (from mid-quarter) until lock, then rests: its job is
 * done, and a resting StrongARM draws nothing
 Xaclk ck lock vssa vssa vdda vdda aclk sky130_fd_sc_hd__nor2_1
-Xcmp pb vssa vssa vdda vdda cmpclk sky130_fd_sc_hd__buf_2
+* the loop comparator evaluates from the CLK8 falling edge in QB (mid-QB): integrator 2 has been still since
+* QA ended, and the decision lands on an edge of the bench's clock, where the simulator takes fine steps (a
+* StrongARM strobed from an internal phase regenerated inside one coarse time step, and ngspice let it
+* resolve the wrong way: docs/notes/comparator-strobe-timestep.md)
+Xcmp ckn xb vssa vssa vdda vdda cmpclk sky130_fd_sc_hd__and2_2
 Xrsti lock vssa vssa vdda vdda rsti sky130_fd_sc_hd__inv_2
 Xbs d vssa vssa vdda vdda bs sky130_fd_sc_hd__inv_1
 .ends npx_clkgen

@@ -45,4 +45,10 @@ Xlb1 lb xb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={0.29*2} as={0.2
 Xlb2 outn outp lb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={0.29*2} as={0.29*2} pd={2*2+0.58} ps={2*2+0.58}
 Xlb3 outn xb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
 Xlb4 outn outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+* Regeneration capacitors, 34 fF on x and y: the latch's time constant becomes tens of ps instead of a few
+* ps. A transient's time step near the strobe is 0.05 to 0.5 ns, and with a time constant far below it the
+* trapezoidal rule rings between x and y and settles the latch either way (docs/notes/comparator-strobe-timestep.md);
+* the decision still takes under 3 ns at 1 mV, against the 10 ns budget, and kicks the inputs less.
+XCx x vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCy y vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends npx_comparator

@@ -1,137 +1,158 @@
 * npx_driver: linear transconductance driver for the primary coil, i = -Gm v(car), Gm = 20 x 4 sqrt(K I0).
 * Two n/p composites (Park-Schaumann) convert the AC-coupled carrier into I_X at their summing node X; a
 * class-AB feedback output stage holds X and N = 20 scaled copies of its replicas drive drv through R_S.
-*   composite A: native NMOS signal device (gate ga = car, DC vdda) over LVT PMOS (gate vr, fixed);
+*   composite A: native NMOS signal device (gate ga = car, DC vdda) over LVT PMOS (gate vrf, fixed);
 *                I_A = f(Vc + v), sourced into X through a PMOS cascode.
-*   composite B: native NMOS (gate vdda) over LVT PMOS signal device (gate gb = car, DC vr);
+*   composite B: native NMOS (gate vdda) over LVT PMOS signal device (gate gb = car, DC vrf);
 *                I_B = f(Vc - v), folded by an NMOS mirror that pulls it out of X.
 *   I_X = I_A - I_B = 4 K Vc v for square-law devices: the even parts cancel, so the pair is linear.
-* X loop (second cut): X -> native error amp (one-sided, cascoded, current-source load) -> gate node gp,
-*   floating class-AB pair -> gn -> replicas MPR/MNR return -I_X to X; outputs MPO/MNO (20x) give i = -20 I_X.
-*   Both loop nodes integrate: gp (output gates, about 0.6 pF, nothing added) and X (3 pF to ground through
-*   4 kohm, XRXC/XCXC). The loop's zero (about 14 MHz) sits at X, where the voltage is small, so the gate
-*   node needs no large RC and the amp never slews; the crossover (35 to 75 MHz) lies between that zero and
-*   the pole of 4 kohm with X's own 0.2 pF. Loop gain at 2 MHz 40 to 60 dB, X swing about 15 mV.
-*   Replicas return their current to X through 20 units of R_S (a scaled copy of the load) so that their
-*   drains swing like drv and the 20:1 ratio holds despite the outputs' finite resistance.
+* X loop: X -> native error amp (one-sided, cascoded) -> gp -> floating class-AB pair -> gn -> replicas
+*   MPR/MNR return -I_X to X through a dummy load of 20 units of R_S; outputs MPO/MNO (20x) give i = -20 I_X.
+*   Type-2 loop: gp integrates on the output gates, X on 2.5 pF through 3.9 kohm (zero about 16 MHz).
+* Third cut (docs/notes/driver-window.md, driver-class-ab.md, driver-cascode-bias.md, driver-phase-lead.md):
+*   - outputs and replicas in strong inversion at idle (P W/L 12, N W/L 2.6) with a 250 uA idle at tt: the
+*     class-AB transconductance then moves less than 2x over the cycle, which is what set HD3 before;
+*   - output cascode gates driven by two slow servos (1.25 uA OTAs) that hold the outputs' main drains at the
+*     replicas' (average V_DS equal): the output current no longer depends on the DC level of drv (window);
+*     replica and output cascode gates have 1:20 decoupling so that drv and po couple into both alike;
+*   - cascode gate biases from diodes that track the outputs' V_DSAT over the corners (standard-V_T PMOS,
+*     long NMOS), X referred to the flip mirror's diode (yb) so that A's and B's cascodes see equal drains;
+*   - a 0.5 pF + 50 kohm feed-forward from car into X: a lead that scales as 1/Gm and evens out the
+*     corners' lag (phase spread).
 * Bias: ib (5 uA into the pin) -> XB0; every current here scales with ib, so Gm = 4 sqrt(K I0) follows a
-* constant-gm bias.  Sizes are in microns (the kit's scale=1u); ad/as/pd/ps are given per finger (wide
-* multi-finger devices at X with shared drains).
+* constant-gm bias.  Sizes are in microns (the kit's scale=1u); ad/as/pd/ps are given per finger.
 * Test hook: vlg, a 0 V source in series with the error amp's X input (XA2's gate), for the loop-gain bench.
 .subckt npx_driver vdda vssa car ib drv prip vcmc
-* ---------------- bias mirrors (unit 5 uA, long L for matching and output resistance) ----------------
+* ---------------- bias mirrors (unit 5 uA at W/L 2/2: long L for matching and output resistance) ----------------
 XB0 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* composite replica current 15 uA (I0 = 10 x 15 uA less the replica's CLM: about 130 uA at tt)
-XB1 vcc ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* error-amp tail 80 uA (75 uA in the pair, 5 uA from the cascode-bias diode XCB3): gm 0.4 mS a side
-XB2 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* composite replica 10.5 uA: I0 about 140 uA at tt, i_peak centred between ss_cold and ff_cold (0.83 to 1.18 mA)
+XB1 vcc ib vssa vssa sky130_fd_pr__nfet_01v8 w=2.1 l=2 m=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+* error-amp tail 60 uA (55 uA in the pair, 5 uA from the cascode-bias diode XCB3)
+XB2 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * floating class-AB pair: 10 uA from XPB1 into gp, out of gn through XB3
 XB3 gn ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB4 pb ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* translinear chains at 5 uA: replicas idle at 2 x 5 uA x (W ratio), outputs at about 250 uA (tt)
 XB5 vbpc ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascode-bias diodes run at 2.5 uA (half units; their diodes are half as wide, same V_GS)
 XB6 vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sources into gp: W/L 20 (V_DSAT 0.13 V at 125 C, gp comes within 0.29 V of vdda at ss_hot) and L 4 for
-* output resistance (the amp's gain); a diode of their own size, pbw, sets them
-XPB5 pbw pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XB7 pbw ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB1 gp pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 m=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPB pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gp's sources: W/L 10 at L 4 (V_DSAT 0.17 V at 125 C; gp comes within 0.35 V of vdda at ss_hot), half the
+* width of the second cut: their drains were most of gp's capacitance
+XPB5 pbw pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPB1 gp pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPB2 vbnc pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB3 vcn pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output cascode gates: one diode each (vcn about 0.94 V, vcp about vdda - 1.0 V at tt), decoupled;
-* the replica cascodes share them, so that drv coupled into vcp/vcn moves replica and output alike
-XCB1 vcn vcn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCB2 vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPB3 vcnf pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---------------- cascode gate biases (docs/notes/driver-cascode-bias.md) ----------------
+* vcp: one standard-V_T PMOS diode at 2.5 uA. Its V_SG falls from 1.14 V (ss_cold) to 0.87 V (ss_hot) like the
+* LVT outputs' V_SG + V_DSAT at the current peak, so main and cascode keep >= 0 V over V_DSAT at 1.2x everywhere
+XCB2 vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* vcn: a long NMOS diode (nearly flat over the corners, 0.93 to 1.04 V) plus 2.5 uA x 11 kohm; vcnf, 2.5 uA x
+* 28 kohm higher, holds the flip mirror's V_DS (its narrow devices have a large V_DSAT)
+XCB1 dn dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRTN1 vcnf vcn vssa sky130_fd_pr__res_high_po w=0.35 l=28
+XRTN vcn dn vssa sky130_fd_pr__res_high_po w=0.35 l=10
 XCDN vcn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDP vdda vcp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* the flip mirror's cascode gate gets a filtered copy of vcn (no drv ripple into the I_B path)
-XRFN vcn vcnr vssa sky130_fd_pr__res_high_po w=0.35 l=50
+* filtered copies: vcnr (flip mirror cascodes), vcnq and vcpr (translinear reference cascodes, as the replicas')
+XRFN vcnf vcnr vssa sky130_fd_pr__res_high_po w=0.35 l=50
 XCFN vcnr vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XRFQ vcn vcnq vssa sky130_fd_pr__res_high_po w=0.35 l=50
+XCFQ vcnq vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XRFP vcp vcpr vssa sky130_fd_pr__res_high_po w=0.35 l=50
 XCFP vdda vcpr sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCDBN vbnc vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCDBP vdda vbpc sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* ---------------- composite replica (1/10 of A and B): sets vr, the PMOS gate level for I0 ----------------
-XRN vdda vdda sr vssa sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 ad=4.8 as=4.8 pd=24.8 ps=24.8
-XRP vr vr sr sr sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* vrf, A's PMOS gate, is vr through 200 kohm into 9.8 pF (80 kHz): the bias chain's noise (ib, XB0/XB1,
-* the replica) would otherwise reach A's gate alone at 2 MHz (B's gate is fed through 3 Mohm) and add to I_X
-* as 1.2 nA/rtHz at the coil; the cap also keeps the PMOS C_gs from feeding sa's signal into its gate
+* ---------------- composite replica (1/15 of A and B): sets vr, the PMOS gate level for I0 ----------------
+XRN vdda vdda sr vssa sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRP vr vr sr sr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vrf, A's PMOS gate, is vr through 200 kohm into 9.8 pF (80 kHz): keeps the bias chain's noise off A's gate
 XRF vr vrf vssa sky130_fd_pr__res_high_po w=0.35 l=200
 XCVR vrf vssa sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* composite cascode gate vcc = vr - 15 uA x 19 kohm: holds both PMOS drains 0.3 V below saturation's edge
-XRC vr vcc vssa sky130_fd_pr__res_high_po w=0.35 l=18
+* composite cascode gate vcc = vr - 10.5 uA x 22 kohm: splits the room between the PMOS and its cascode
+XRC vr vcc vssa sky130_fd_pr__res_high_po w=0.35 l=21
 XCVC vcc vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---------------- composites: n devices identical, p devices identical, PMOS bodies on their sources ----------------
 * native W/L 133 keeps V_GS small (headroom), PMOS W/L 120 at L 0.5 sets Vc; both in strong inversion at
-* I0 so that the pair's cubic terms stay below -65 dBc at 1.2x drive (v about 50 mV at the gates)
+* I0 so that the pair's own HD3 stays below -64 dBc at 1.2x drive (v about 50 mV at the gates)
 XAN vdda ga sa vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=12 ad=4 as=4 pd=20.8 ps=20.8
 XAP ya vrf sa sa sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBN vdda vdda sb vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=12 ad=4 as=4 pd=20.8 ps=20.8
 XBP ybb gb sb sb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* equal cascodes (L 1 for output resistance): A's and B's PMOS drains sit at the same voltage, so I_A = I_B at DC;
-* drains shared between finger pairs (half the junction per finger): XACA's drain is most of X's own capacitance
-XACA x vcc ya ya sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=20 ad=2.18 as=2.18 pd=15.3 ps=15.3
-XACB yb vcc ybb ybb sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=20 ad=2.18 as=2.18 pd=15.3 ps=15.3
+* equal cascodes, L 0.5 (W/L 300): half the drain and gate area of the second cut's L 1, so that X's own
+* capacitance and the ya pole cost less phase; their drains sit at equal DC (X is referred to yb)
+XACA x vcc ya ya sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 m=20 ad=2.17 as=2.17 pd=15.58 ps=15.58
+XACB yb vcc ybb ybb sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 m=20 ad=2.17 as=2.17 pd=15.58 ps=15.58
 * carrier coupling: 1.8 pF in, 3.2 pF shunt: about 0.46 of car at each signal gate; 3 Mohm bias resistors
-* (corner 13 kHz, +0.35 deg lead at 2 MHz, common to A and B)
 XCCA car ga sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCSA ga vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XRBA ga vdda vssa sky130_fd_pr__res_high_po w=0.35 l=3000
 XCCB car gb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCSB gb vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XRBB gb vrf vssa sky130_fd_pr__res_high_po w=0.35 l=3000
-* flip mirror for I_B (LVT for a low diode voltage under B's cascode), cascoded 1:1 into X
-XF1 nf1 yb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XF1C yb vcnr nf1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XF2 nf2 yb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XF2C x vcnr nf2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* flip mirror for I_B, cascoded 1:1 into X. W/L 18 (narrow): its diode voltage yb (0.76 to 0.81 V) is X's
+* reference, high enough for the replicas' NMOS stack at ss_hot and low enough for A's cascode
+XF1 nf1 yb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.5 m=4 ad=0.67 as=0.67 pd=5.18 ps=5.18
+XF1C yb vcnr nf1 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF2 nf2 yb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.5 m=4 ad=0.67 as=0.67 pd=5.18 ps=5.18
+XF2C x vcnr nf2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---------------- X loop ----------------
-* X reference 0.45 vdda: inside the composites' window at every corner (A's cascode needs X <= 0.8 V at ss)
-XRD1 vdda xref vssa sky130_fd_pr__res_high_po w=0.35 l=220
-XRD2 xref vssa vssa sky130_fd_pr__res_high_po w=0.35 l=180
-XCXR xref vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* error amp: native pair (input common mode 0.7 to 0.9 V), one-sided: XA2 (gate X) dumps its half into vdda,
-* XA1 (gate xref) pulls gp down against a current source. No mirror, so no mirror pole in the loop, and X up
-* -> XA1 less current -> gp and gn up -> replicas take current out of X (negative feedback)
+* X reference: yb through 1 Mohm into 1.8 pF (90 kHz): X = yb at DC, so XACA/XACB and XF1C/XF2C see equal
+* drains and I_A = I_B, i.e. no DC output current, at every corner
+XRD1 yb xref vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XCXR xref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* error amp: native pair, one-sided: XA2 (gate X) dumps its half into vdda, XA1 (gate xref) pulls gp down
+* against a current source; X up -> XA1 less current -> gp and gn up -> replicas take current out of X
 * vlg: 0 V test hook in series with the amp's X input (a gate, so one injected voltage gives the loop gain)
 vlg x xs 0
-XA2 vdda xs tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
+XA2 nd2 xs tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
 XA1 nd1 xref tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
-* cascode on the output side of the pair: the native's own r_o (45 kohm) would set the amp's gain to 14;
-* its gate cb sits a small diode's V_GS above the tail, so the native keeps about 0.13 V of V_DS at every corner
+* cascodes on both sides; their gate cb sits a diode's V_GS above the tail (W/L 0.5: about 0.2 V of V_DS
+* for the natives, the rest for XA1C when gp swings down at the P peak). XA2C gives XA2 the drain voltage of
+* XA1: with XA2's drain on vdda the natives' output conductance made a 56 mV offset between X and xref.
 XA1C gp cb nd1 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB3 cb cb tail vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA2C vdda cb nd2 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCB3 cb cb tail vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB4 cb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* load: 40 uA source (8 units of pbw), gp's resistance about 0.3 Mohm, so gp integrates above 1 MHz
-XL1 gp pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 m=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* floating class-AB control (Monticelli): XCP/XCN between gp and gn, gates from the translinear replicas
-* below; 2 pF ties gn to gp above the loop's crossover, where the N side would otherwise add a pole.
-* XCP twice XCN's W/L (and QP2 with it) so that their gm match and gn follows gp about 1:1
-XCPN gp gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* load: 27.5 uA source (5 units of pbw at 5.5 uA), equal to XA1's share of the tail
+XL1 gp pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=44 l=4 m=5 ad=12.8 as=12.8 pd=88.58 ps=88.58
+* floating class-AB control (Monticelli): XCP/XCN between gp and gn, gates from the translinear references
+* below; 5 pF ties gn to gp (the N side tracked gp 10 % low at a few MHz with 2 pF and cost 4 deg of margin)
+XCPN gp gn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCN gp vbnc gn vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCP gn vbpc gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* translinear replicas: QP1/QN1 are one unit each of MPR/MNR's two at 5 uA, so the replicas idle at 10 uA
-* and the outputs at 200 uA (at tt): gm over the class-AB cycle moves 3x, not 7x; QP1/QN1 cascoded like MPR/MNR
-XQN1 nq1 q2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQN1C q2 vcnr nq1 vssa sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+* translinear references: QP1/QN1 are one unit each of MPR/MNR's two at 5 uA, cascoded like the replicas,
+* so the replicas idle at about 12.5 uA and the outputs at about 250 uA (tt)
+XQN1 nq1 q2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.22 ad=0.17 as=0.17 pd=1.72 ps=1.72
+XQN1C q2 vcnq nq1 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XQN2 vbnc vbnc q2 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XQP1 pq1 q1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.78 as=2.78 pd=19.78 ps=19.78
-XQP1C q1 vcpr pq1 pq1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XQP1 pq1 q1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XQP1C q1 vcpr pq1 pq1 sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XQP2 vbpc vbpc q1 q1 sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* loop compensation at X: 3.9 kohm + 2.5 pF (MIM): X integrates on it below the zero (16 MHz) and is
-* resistive above; what it takes from I_X at 2 MHz is 1/T (0.3 to 1 %, in quadrature)
+* loop compensation at X: 3.9 kohm + 2.5 pF (MIM), zero about 16 MHz
 XRXC x xc vssa sky130_fd_pr__res_high_po w=1 l=10
 XCXC xc vssa sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* replicas (1/N), cascoded, drains on xr; PMOS unit W/L 27 at L 0.35 (half the gate area of L 0.5: the
-* gate node's capacitance is the loop's integrator and its pole)
-XMPR pr gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.78 as=2.78 pd=19.78 ps=19.78 m=2
-XMPRC xr vcp pr pr sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNR nr gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMNRC xr vcn nr vssa sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.5 ad=1.91 as=1.91 pd=13.78 ps=13.78
+* phase lead: 0.5 pF from car into X through 50 kohm. At 2 MHz it adds 0.5 uA in quadrature to I_X (about
+* 0.6 deg of lead at tt); the lead scales as 1/Gm, so it is largest at the slow corners where the composites
+* and the loop lag most (phase spread 0.6 -> 0.4 deg). The 50 kohm keeps it off X above the loop's zero.
+XCLD car xld sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRLD xld x vssa sky130_fd_pr__res_high_po w=0.35 l=50
+* ---------------- replicas (1/N), cascoded, drains on xr ----------------
+* strong inversion at idle (P W/L 12 at L 0.35, N W/L 2.6 at L 0.22): V_ov about 0.15 V at idle, so the
+* class-AB pair's gm_p + gm_n stays near constant up to the 1.2x peak (docs/notes/driver-class-ab.md); the
+* N device is short so that its gm saturates at the peak (the N side set the loop's phase margin)
+XMPR pr gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 m=2 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMPRC xr vcpx pr pr sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMNR nr gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.22 m=2 ad=0.17 as=0.17 pd=1.72 ps=1.72
+XMNRC xr vcnx nr vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the replica cascodes' gates are vcp/vcn through 1.5 Mohm with 1/20 of the outputs' decoupling: drv and the
+* cascode sources couple into replica and output gates in the same proportion
+XRIP vcp vcpx vssa sky130_fd_pr__res_high_po w=0.35 l=1500
+XCDPX vdda vcpx sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XRIN vcn vcnx vssa sky130_fd_pr__res_high_po w=0.35 l=1500
+XCDNX vcnx vssa sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * dummy load: the replicas' net current returns to X through N = 20 units of R_S in series, so xr - x is
-* 20 R_S I_rep = R_S i: the replicas' drains swing like drv (less the coil's 15 %) and match the outputs
+* 20 R_S I_rep = R_S i: the replicas' drains swing like drv and match the outputs
 XRX0 xr xr1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
 XRX1 xr1 xr2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
 XRX2 xr2 xr3 vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
@@ -152,13 +173,38 @@ XRX16 xr16 xr17 vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
 XRX17 xr17 xr18 vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
 XRX18 xr18 xr19 vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
 XRX19 xr19 x vssa sky130_fd_pr__res_high_po w=5.73 l=2.243
-* outputs (N = 20 x the replicas): P main V_DSAT about 0.15 V and N main 0.2 V at 1.3 mA, idle 200 uA
-XMPO po gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.78 as=2.78 pd=19.78 ps=19.78 m=40
-XMPOC drv vcp po po sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 m=40 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNO no gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
-XMNOC drv vcn no vssa sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.5 m=20 ad=1.91 as=1.91 pd=13.78 ps=13.78
-* snubber: the output has negative conductance above about 30 MHz, where the coil and the drv capacitance
-* resonate; 1 kohm + 1 pF damps that tank and costs about 0.15 deg at 2 MHz
+* ---------------- outputs (N = 20 x the replicas) ----------------
+* P main V_DSAT 0.2 to 0.34 V and N main 0.17 to 0.29 V at the 1.2x peak; wide cascodes (V_DSAT 0.1 to 0.18 V)
+XMPO po gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 m=40 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMPOC drv vcpo po po sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 m=40 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMNO no gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.22 m=40 ad=0.17 as=0.17 pd=1.72 ps=1.72
+XMNOC drv vcno no vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDPO vdda vcpo sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=20
+XCDNO vcno vssa sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=20
+* servos (docs/notes/driver-window.md): symmetrical OTAs at 1.25 uA compare the outputs' main drains with the
+* replicas' and move the output cascode gates until the averages agree (integrator on the 10 pF above,
+* unity gain near 0.3 MHz: slow against 2 MHz, fast against the window test's 0.75 us steps).
+* P side: NMOS pair (inputs near vdda - 0.35 V), output range 0.2 V to vdda - 0.2 V; po up -> vcpo down
+XSP1 sp1 po spt vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP2 sp2 pr spt vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPT spt ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSP3 sp1 sp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP4 sp2 sp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP5 sp3 sp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP6 vcpo sp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP7 sp3 sp3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP8 vcpo sp3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* N side: PMOS pair (inputs near 0.3 V, bodies on the tail), same structure; no up -> vcno down
+XSN1 sn1 no snt snt sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN2 sn2 nr snt snt sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNT snt pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN3 sn1 sn1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN4 sn2 sn2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN5 sn3 sn1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN6 vcno sn2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN7 sn3 sn3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN8 vcno sn3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* snubber: damps the tank of the coil and the drv capacitance above 30 MHz (docs/notes/driver-output-tank.md)
 XRSN drv sn vssa sky130_fd_pr__res_high_po w=1 l=2
 XCSN sn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * sense resistor R_S = 200 ohm at tt (heads included: 58.8 ohm of contact, 141 ohm of body)

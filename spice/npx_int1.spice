@@ -5,10 +5,13 @@
 * so that the bitstream mean is r = c - u + t tau, with
 *   u = C_S G w Re(M_eff) / (2 C_REF R_S),  c = C_CTR / (2 C_REF),  tau = C_T w L1 / (2 C_REF R_S).
 * Scaling (sensor model: w Re(M_eff) = 29.0 ohm with no target, 27.4 at 4 mm, 18.9 at 1 mm; R_S = 200 ohm;
-* preamp G = 8): u(no target) = 1.75 and c = 1.55 give readings of -0.20 (no target), -0.10 (4 mm) and
-* +0.41 (1 mm) at typical, a span of 51%, and keep every reading inside +-0.6 for K from 0.85 to 1.22.
-*   C_S   = 3.0 pF:  C_S G / C_REF = 2 u R_S / (w Re(M_eff)) = 24.1, so C_REF = 3.0 x 8 / 24.1 = 1.0 pF
-*   C_CTR = 3.1 pF:  c = 3.1 / 2.0 = 1.55
+* preamp G = 8): C_S G / C_REF = 2 u R_S / (w Re(M_eff)) = 24.1 for u(no target) = 1.75, so with C_S = 3.0 pF,
+* C_REF = 3.0 x 8 / 24.1 = 1.0 pF. As built the charges per cycle (whole-circuit run at tt) give u(no target)
+* = 1.53 and c = 1.50 for C_CTR = 3.1 pF: the preamp's gain in the circuit (7.45), its 9 deg of lag and the DAC
+* charge of C_REF x 0.376 V take u down. C_CTR = 2.8 pF (c = 1.35) re-centres the readings: about -0.18 (no
+* target), -0.09 (4 mm) and +0.34 (1 mm) at tt, inside +-0.6 for K from 0.85 to 1.22.
+*   C_S   = 3.0 pF, C_REF = 1.0 pF: as above
+*   C_CTR = 2.8 pF:  c = 1.35
 *   C_T   = 22 fF units, 1+2+4+8 per side and a sign bit: tau = C_T w L1 / (2 C_REF R_S), w L1 = 32.6 ohm,
 *           so one unit is 0.18% FS (LSB <= 0.2% FS) and 15 units 2.7% FS (range >= +-2.5% FS)
 *   C_I1  = 4.0 pF:  the loop's largest state, 3.8 DAC steps (behavioural run of the loop), times one step
@@ -78,8 +81,8 @@ Xs8 vdda vssa vgsp vgn tp tp_b npx_sw w=2       $ transfer crossed (P_n = -1)
 Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=2
 
 * ---- C_CTR: samples v_R in QB, transfers in QA with sign P_n
-XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=39.22 l=39.22    $ C_CTR = 3.1 pF: c = C_CTR / (2 C_REF) = 1.55
-XCCn cn vgcn sky130_fd_pr__cap_mim_m3_1 w=39.22 l=39.22
+XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20    $ C_CTR = 2.8 pF: c = 1.35 as transferred (see the header)
+XCCn cn vgcn sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20
 Xc1 vdda vssa drv cp pb pb_b npx_sw w=2
 Xc2 vdda vssa prip cn pb pb_b npx_sw w=2
 Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=2

@@ -1,4 +1,4 @@
-* npx_ota: fully differential two-stage Miller OTA with switched-capacitor CMFB (integrators 1 and 2).
+* npx_ota: fully differential two-stage Miller OTA with continuous-time CMFB (integrators 1 and 2).
 *
 * Stage 1: LVT NMOS pair (m1/m2) with NMOS cascodes (m1c/m2c) into long PMOS loads (m3/m4). The loads'
 *   gates sit at cm1, the midpoint of two 500 kohm poly resistors across the stage-1 outputs: a diode for
@@ -7,15 +7,22 @@
 *   loads out of the LVT PMOS's low-ro region (it needs V_SD >~ 0.5 V). A PMOS cascode does not fit there:
 *   at ss_hot VSG(m3) is about 0.5 V (docs/notes/ota-stage1-cascode-headroom.md).
 * Stage 2: PMOS common source (m5/m6) into cascoded NMOS sinks (m7/m7c, m8/m8c); the sinks' gates are the
-*   SC CMFB's control node cmfb.
+*   CMFB's control node cmfb.
 * Compensation: Miller Cc = 2.9 pF with a 2.6 kohm poly zero resistor Rz per side (MIM cap_mim_m3_1).
-* Cascode gates: vbnc = V(tail) + Ir Rd + VGS(md) with Ir of about 6 uA (mpa copies m3), so that
+* Cascode gates: vbnc = V(tail) + Ir Rd + VGS(md) with Ir of about 6 uA (from vbp, a copy of ib), so that
 *   V_DS(m1) = Ir Rd = 0.24 V rides on the pair's own tail node; the sinks' cascodes sit at
 *   ib = V(vbn) + 5 uA x Rib, so that V_DS(m7) is about 0.18 V.
-* SC CMFB (Castello): Cf from each output to cmfb; Cs alternately across (vcm, vbn) on phi_a and across
-*   (out, cmfb) on phi_b, so that in steady state V(cmfb) - V(vbn) = Vocm - V(vcm).
+* CMFB, continuous time: two paths into cmfb. Fast: Cf from each output, the capacitive divider with the
+*   sinks' gates (the AC path a Castello SC CMFB has). DC: 2 x 500 kohm sense the output mean, and a PMOS-pair
+*   amplifier (0.26 to 0.50 uA, gm 2.7 to 4.9 uS) compares it with vcm and drives cmfb; it takes over
+*   below gm / (2 Cf), 1.1 to 2.0 MHz, under the CM loop's 5 to 6 MHz crossover: CM phase margin 71 to
+*   96 deg. Why not SC: an SC CMFB has no DC path, so a plain operating point (no .ic, as every
+*   whole-circuit run starts) left cmfb at a few mV and the outputs at vdd, and its steady state put the
+*   output CM off by the sinks' gate offset (8 to 19 mV); this loop holds the CM within about 1 mV of vcm
+*   in the operating point already, and needs no phases and no switches
+*   (docs/notes/ota-cmfb-dc-path.md). phi_a and phi_b are kept as pins for the integrators, unused inside.
 * Operating point at tt, ib = 5 uA: tail 237 uA (116 uA per side, gm1 = 2.1 mS), stage 2 175 uA per side
-*   (gm5 = 0.9 mS), supply 0.59 mA; stage gains 340 and 37.
+*   (gm5 = 0.9 mS), supply 0.60 mA; stage gains 340 and 37. 23 MOS.
 *
 * Junctions: AD = AS = 0.29 um x W, PD = PS = 2 W + 0.58 um x nf (one 0.29 um strip per finger side).
 * Bias: 5 uA into ib.
@@ -27,8 +34,14 @@
 * the sinks copy this density.
 XRib  ib vbn vssa sky130_fd_pr__res_high_po w=0.35 l=40
 Xmb1  vbn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58} ps={2*5+0.58}
-* vbnc: mpa (about 1/19 of m3) sources about 6 uA into md (m1c's density) and Rd (41 kohm) into the tail.
-Xmpa  vbnc g3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=3 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58*1} ps={2*5+0.58*1}
+* vbp: mnx copies mb1 (5 uA) into the PMOS diode mpx (0.5 uA per square: V_DSAT 0.14 to 0.19 V in the
+* copies). It biases the vbnc branch and the CMFB amplifier independently of stage 1: taken from stage 1's
+* own load gates (g3), the vbnc branch closed a loop with a zero-current state
+* (docs/notes/ota-vbnc-zero-state.md).
+Xmnx  vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58} ps={2*5+0.58}
+Xmpx  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad={0.29*20} as={0.29*20} pd={2*20+0.58*2} ps={2*20+0.58*2}
+* vbnc: mpa (1.2 x mpx) sources 6 uA into md (m1c's density) and Rd (41 kohm) into the tail.
+Xmpa  vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad={0.29*24} as={0.29*24} pd={2*24+0.58*2} ps={2*24+0.58*2}
 Xmd   vbnc vbnc nd1 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad={0.29*3} as={0.29*3} pd={2*3+0.58*1} ps={2*3+0.58*1}
 XRd   nd1 tail vssa sky130_fd_pr__res_high_po w=0.35 l=40
 
@@ -53,7 +66,7 @@ XRcma o1a cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRcmb o1b cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XCcma o1a cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCcmb o1b cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Loop-gain probe points (0 V): stage 1's CM loop and the CMFB loop.
+* Loop-gain probe point (0 V) of stage 1's CM loop.
 Vpcm1 cm1 g3 DC 0
 
 * ---- stage 2 ------------------------------------------------------------------------------------------
@@ -76,30 +89,25 @@ XCcb  outn nzb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XRza  nza o1a vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
 XRzb  nzb o1b vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
 
-* ---- SC common-mode feedback ----------------------------------------------------------------------
-* Cf = 200 fF sense (its divider with the sinks' gates sets the CM loop gain, about 50 dB), Cs = 50 fF
-* refresh: each phi_b moves the stored level a quarter of the way toward its target.
-Vpcmf cmfb cmg DC 0
+* ---- common-mode feedback (continuous time) -----------------------------------------------------
+* Sense: 2 x 500 kohm from the outputs to cms, the outputs' mean at any differential swing (linear, unlike a
+* pair); they load each output with 500 kohm against stage 2's 40 kohm (-0.6 dB of gain).
+XRsa  outp cms vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRsb  outn cms vssa sky130_fd_pr__res_high_po w=0.35 l=500
+* Error amplifier: PMOS pair (cms against vcm) into an NMOS mirror, output cmfb (gain 57 to 67).
+* me0 = mpx/20: 0.26 to 0.50 uA, so that gm / (2 Cf) stays well under the CM crossover (PM 71 to 73 deg
+* at ff_cold, where gm is highest; twice the current gave 61 deg). PMOS pair for the level: the mirror
+* sits near the sinks' gate voltage; V_SD(me0) is 0.17 V at ss_cold (vcm = 0.81 V). 16 um2 per device:
+* CM offset 3.9 mV rms in 12 mismatch samples at tt (8 um2 pair, 4 um2 mirror: twice that).
+Xme0  ce vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+Xmea  da cms ce ce sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad={0.29*8} as={0.29*8} pd={2*8+0.58} ps={2*8+0.58}
+Xmeb  cmfb vcm ce ce sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad={0.29*8} as={0.29*8} pd={2*8+0.58} ps={2*8+0.58}
+Xmna  da da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad={0.29*2} as={0.29*2} pd={2*2+0.58} ps={2*2+0.58}
+Xmnb  cmfb da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad={0.29*2} as={0.29*2} pd={2*2+0.58} ps={2*2+0.58}
+* Fast path: Cf = 200 fF from each output to cmfb; against the sinks' gates (1.6 pF) it sets the CM
+* loop's crossover (5 to 6 MHz).
 XCfa  outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCfb  outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCsa  sa1 sa2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCsb  sb1 sb2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* Inverted phases for the PMOS halves of the output-side transmission gates.
-Xiap  phi_an phi_a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
-Xian  phi_an phi_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xibp  phi_bn phi_b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
-Xibn  phi_bn phi_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-* Output side (0.5 to 1.1 V): transmission gates. Control side (near 0.55 V): NMOS only.
-Xsa1n sa1 phi_a vcm  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsa1p sa1 phi_an vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
-Xsa2  sa2 phi_a vbn  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsa3n sa1 phi_b outp vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsa3p sa1 phi_bn outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
-Xsa4  sa2 phi_b cmfb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsb1n sb1 phi_a vcm  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsb1p sb1 phi_an vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
-Xsb2  sb2 phi_a vbn  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsb3n sb1 phi_b outn vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
-Xsb3p sb1 phi_bn outn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
-Xsb4  sb2 phi_b cmfb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.29*0.5} as={0.29*0.5} pd={2*0.5+0.58} ps={2*0.5+0.58}
+* Loop-gain probe point (0 V) at the sinks' gates.
+Vpcmf cmfb cmg DC 0
 .ends npx_ota

@@ -1,0 +1,30 @@
+# Nowprox: build, simulate and sign off. Every target runs from the project's root.
+#   make sim     the readout bench at tt: readings at 1 mm and 4 mm, span, drive shift, power
+#   make check   the tests and `signoff run` on each configuration in signoff/ (what CI runs)
+#   make test    the Python tests alone (sensor model, sinc3 filter)
+#   make sensor  regenerates sensor/npx_sensor.spice from the coil geometry
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim check test sensor lock clean
+
+sim:
+	signoff sim signoff/nowprox.toml readout --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sensor:
+	$(PYTHON) sensor/gen_sensor.py
+
+lock:
+	signoff lock
+
+check: test
+	$(PYTHON) sensor/gen_sensor.py --check
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending (open items, printed whole)"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+"""drift: reading change over -40 to 125 C, ppm of the 27 C span per degree."""
+import os
+
+import bitstream as bsm
+
+v = bsm.vdd()
+d = bsm.rundir()
+r = {}
+for p in (1, 4):
+    for tc in (-40, 27, 125):
+        t, (bs, pa, rsti) = bsm.load(os.path.join(d, f"drift-{p}-{tc}.txt"))
+        b, _ = bsm.bits(t, bs, pa, rsti, v)
+        r[p, tc] = bsm.reading(b)
+        print(f"reading_{p}mm_{tc if tc >= 0 else 'm' + str(-tc)}c = {r[p, tc]:.5f}")
+span = r[1, 27] - r[4, 27]
+if span <= 0:
+    raise SystemExit(f"span at 27 C is {100 * span:.2f}% FS")
+worst = max(abs(r[p, 125] - r[p, -40]) for p in (1, 4)) / span / 165.0
+print(f"ppm_span_per_c = {worst * 1e6:.1f}")

@@ -1,0 +1,43 @@
+Nowprox feedthrough trim: no-target reading after trim against the same bench without feedthrough
+* Five transients in one ngspice run (alterparam, reset), one die: signoff keeps a sample's mismatch across
+* alterparam and reset, and each run prints the integrator 1 OTA's input offset at the operating point (in reset,
+* a pure mismatch figure) so that benches/trim_post.py can show all five runs are the same die (second review,
+* case 5). Runs: no target without C_FT at code 0 (the reference); no target with C_FT at code 0 (before trim);
+* no target with C_FT at the committed code; 1 mm and 4 mm with C_FT at the committed code (the span).
+* The committed code is the one the datasheet's procedure gives for the sensor's C_FT at typical (trimsearch).
+.include frontend.inc
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xi1.ip) v(xdut.xi1.in)
+.control
+* the committed trim code (docs/datasheet.md, "Feedthrough trim")
+set code_committed = 0
+foreach run ref raw trimmed s1 s4
+  alterparam pos=0
+  alterparam cft=9.502p
+  alterparam code=$code_committed
+  strcmp isref $run ref
+  strcmp israw $run raw
+  strcmp iss1 $run s1
+  strcmp iss4 $run s4
+  if $isref = 0
+    alterparam cft=0
+    alterparam code=0
+  end
+  if $israw = 0
+    alterparam code=0
+  end
+  if $iss1 = 0
+    alterparam pos=1
+  end
+  if $iss4 = 0
+    alterparam pos=4
+  end
+  reset
+  tran 5n 27u
+  let vd = v(xdut.xi1.ip) - v(xdut.xi1.in)
+  meas tran dmark find vd at=0
+  let dmark_uv = dmark*1e6
+  echo "die_mark_$run = $&dmark_uv"
+  wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti)
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+"""trim: residual of the feedthrough after trim, the error before it, the no-target reading, one die.
+
+Reads trim_<run>.txt (time, bs, pa) and the die marks that the deck printed (run.log) from the run folder."""
+import os
+import re
+
+import bitstream as bsm
+
+v = bsm.vdd()
+d = bsm.rundir()
+r = {}
+for run in ("ref", "raw", "trimmed", "s1", "s4"):
+    t, (bs, pa, rsti) = bsm.load(os.path.join(d, f"trim_{run}.txt"))
+    b, _ = bsm.bits(t, bs, pa, rsti, v)
+    r[run] = bsm.reading(b)
+span = r["s1"] - r["s4"]
+if span <= 0:
+    raise SystemExit(f"span is {100 * span:.2f}% FS in the trim bench")
+log = open(os.path.join(d, "run.log")).read()
+marks = [float(x) for x in re.findall(r"^die_mark_\w+ = ([-+0-9.eE]+)", log, re.M)]
+if len(marks) != 5:
+    raise SystemExit(f"expected five die marks in run.log, found {len(marks)}")
+print(f"reading_no_target = {r['trimmed']:.5f}")
+print(f"reading_no_target_no_cft = {r['ref']:.5f}")
+print(f"reading_no_target_code0 = {r['raw']:.5f}")
+print(f"span_pct = {100 * span:.3f}")
+print(f"before_pct_span = {100 * abs(r['raw'] - r['ref']) / span:.3f}")
+print(f"before_signed_pct_fs = {100 * (r['raw'] - r['ref']):.4f}")
+print(f"residual_pct_span = {100 * abs(r['trimmed'] - r['ref']) / span:.3f}")
+print(f"die_mark_spread_uv = {max(marks) - min(marks):.6f}")

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""trimsearch: the datasheet's feedthrough-trim procedure, as a test engineer would follow it.
+
+A command bench (signoff runs it at tt with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set).
+1. Measure the sensor's primary-to-pick-up capacitance unpowered, as an LCR meter would: each coil shorted on
+   itself, 1 V at 100 kHz between the two coils, C = Im(I) / w. (The sensor model alone: the chip is off.)
+2. Read the trim code for that capacitance from the datasheet's table (docs/datasheet.md, "Feedthrough trim":
+   the script parses the table itself, so the datasheet is what is tested).
+3. Check the code: the no-target reading with the sensor's C_FT at that code against the same bench without
+   C_FT at code 0, each the mean of four consecutive sinc3/32 outputs (the second review, case 2: the no-C_FT
+   run is the check, not a step of the procedure).
+Prints cft_pf, code, code_error_lsb (|code - the committed code of benches/trim.sp|) and check_residual_lsb.
+"""
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import bitstream as bsm  # noqa: E402
+
+LSB_FS = 0.0018          # one trim step in FS: 22 fF x w L1 / (2 C_REF R_S), spice/npx_int1.spice
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"{name} is not set: run this through signoff")
+    return v
+
+
+def ngspice(deck_text, name):
+    d = env("SIGNOFF_DIR")
+    path = os.path.join(d, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(deck_text)
+    run = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
+    with open(os.path.join(d, name + ".log"), "w") as fh:
+        fh.write(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", run.stdout, re.M):
+        raise SystemExit(f"ngspice failed on {name}: see {name}.log")
+    return run.stdout
+
+
+def datasheet_table():
+    """Rows of the datasheet's trim table: (C_FT low pF, C_FT high pF, code)."""
+    text = open(os.path.join(ROOT, "docs", "datasheet.md")).read()
+    sec = text.split("## Feedthrough trim", 1)
+    if len(sec) < 2:
+        raise SystemExit("docs/datasheet.md has no section 'Feedthrough trim'")
+    rows = re.findall(r"^\|\s*([0-9.]+)\s*to\s*([0-9.]+)\s*\|\s*([-+]?\d+)\s*\|", sec[1], re.M)
+    if not rows:
+        raise SystemExit("the datasheet's trim table has no rows")
+    return [(float(a), float(b), int(c)) for a, b, c in rows]
+
+
+def committed_code():
+    m = re.search(r"^set code_committed = ([-+]?\d+)", open(os.path.join(HERE, "trim.sp")).read(), re.M)
+    if not m:
+        raise SystemExit("benches/trim.sp sets no committed code")
+    return int(m.group(1))
+
+
+def measure_cft():
+    out = ngspice(f"""LCR meter between the coils, sensor unpowered
+.include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}
+Vm a 0 dc 0 ac 1
+Xs a a b b npx_sensor pos=0
+Rg b 0 1e-3
+.control
+ac lin 1 100k 100k
+let c = imag(i(Vm))/(2*pi*100e3)
+let cpf = -c*1e12
+echo "cft_meas_pf = $&cpf"
+.endc
+.end
+""", "lcr")
+    m = re.search(r"^cft_meas_pf = ([-+0-9.eE]+)", out, re.M)
+    if not m:
+        raise SystemExit("the LCR measurement printed no capacitance")
+    return abs(float(m.group(1)))
+
+
+def check(code):
+    header = env("SIGNOFF_HEADER")
+    cells = env("SIGNOFF_NETLIST")
+    fe = open(os.path.join(HERE, "frontend.inc")).read()
+    fe = fe.replace(".include ../spice/npx_afe.spice", f".include {os.path.join(ROOT, 'spice', 'npx_afe.spice')}")
+    fe = fe.replace(".include ../sensor/npx_sensor.spice",
+                    f".include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}")
+    vdd = float(env("SIGNOFF_VDD"))
+    readings = {}
+    for run, cft, c in (("ref", "0", 0), ("trimmed", "9.502p", code)):
+        ngspice(f"""trimsearch check run {run}
+.include {header}
+.include {cells}
+{fe}
+.save v(bs) v(xdut.pa) v(xdut.rsti)
+.control
+set num_threads=1
+alterparam pos=0
+alterparam cft={cft}
+alterparam code={c}
+reset
+tran 5n 51u
+wrdata trimsearch_{run}.txt v(bs) v(xdut.pa) v(xdut.rsti)
+.endc
+.end
+""", "check_" + run)
+        t, (bs, pa, rsti) = bsm.load(os.path.join(env("SIGNOFF_DIR"), f"trimsearch_{run}.txt"))
+        b, _ = bsm.bits(t, bs, pa, rsti, vdd)
+        readings[run] = bsm.reading(b, count=4)
+    return readings
+
+
+def main():
+    cft = measure_cft()
+    table = datasheet_table()
+    hits = [c for lo, hi, c in table if lo <= cft < hi]
+    if len(hits) != 1:
+        raise SystemExit(f"C_FT = {cft:.3f} pF falls in {len(hits)} rows of the datasheet's trim table")
+    code = hits[0]
+    print(f"cft_pf = {cft:.4f}")
+    print(f"code = {code}")
+    print(f"code_error_lsb = {abs(code - committed_code())}")
+    r = check(code)
+    print(f"reading_no_target_no_cft = {r['ref']:.5f}")
+    print(f"reading_no_target_trimmed = {r['trimmed']:.5f}")
+    print(f"check_residual_lsb = {abs(r['trimmed'] - r['ref']) / LSB_FS:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -7,4 +7,5 @@
 **Fix.** X now swings 15 to 25 mV (the loop's zero sits at X, driver-x-loop.md): A's cascode keeps 0.2 V. The
 remaining ss_hot HD3 (about -53 dBc) comes from the loop error, not the composites (their own h3 is -60 dBc),
 and an HD2 of about -47 dBc from the PMOS output cascode touching triode at the top of drv (vcp tracks the
-outputs' V_DSAT poorly at 125 C): open.
+outputs' V_DSAT poorly at 125 C). Third cut: tracking cascode biases (driver-cascode-bias.md), HD3 -58 dBc and
+HD2 -50 dBc at ss_hot.

@@ -13,3 +13,6 @@ the gate nodes needs about 2 mS (over 100 uA) to beat 1 pF at 300 MHz. Kept the 
 the gate node integrates on the output gates alone (PMOS outputs at L 0.35, 0.6 pF), X integrates on 2.5 pF
 through 3.9 kohm (zero 16 MHz, pole with X's own 0.2 pF near 200 MHz). Replicas idle at 10 uA (gm moves 3x, not
 7x). PM 47.6 to 49.3 deg over the 1.2x swing at every corner; no ringing (ring_mv 1.9 to 3.0 mV).
+
+**Third cut.** Narrower outputs (driver-class-ab.md), shorter composite cascodes and 5 pF between gp and gn:
+PM 49.0 to 54.0 deg over the five states at every corner, crossover 41 to 106 MHz, ring_mv about 2 mV.

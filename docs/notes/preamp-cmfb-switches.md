@@ -10,3 +10,5 @@ charged to vcm - vbref in phi_a.
 
 **Fix.** All CMFB switches are LVT transmission gates (nfet 1/0.15, pfet 2/0.35). Output CM now
 within 4 mV of vcm at every corner.
+
+**Superseded.** The SC CMFB is gone (docs/notes/preamp-cmfb-op.md): no switches remain.

@@ -11,3 +11,7 @@ a plain mirror; ss_hot has no margin left for -11% of gm.
 **Open.** A larger Widlar ratio (log argument) costs area for little (K = 480 still gave +-9%). If
 npx_bias delivers 3.5 uA only at cold or fast corners (where gm/Id is high), as a constant-gm source
 does, the failing combination does not occur; the top-level readout run will tell.
+
+**Resolved.** The Widlar is now self-biased (a copy of I_b fed back into MA, ib a third of its
+current): I_b follows ib to the power 0.1. The bench takes ib from the real npx_bias (3.38 uA at
+ss_cold, 5.06 tt, 5.10 ss_hot, 5.29 ff_cold): noise 3.35 nV/rtHz and lag 9.8 deg at ss_hot.

@@ -12,3 +12,6 @@ a few % of channel-length modulation in each moved the difference by tens of %.
 of the PMOS cascode (gate vbpc), the tail diode under a 1/49 copy of an input device (gate at vcm).
 The CMFB reference vbref comes from a 1/7 replica of a whole folded branch, so its residual error
 cancels: sinks 76 uA (tt), 63 to 98 uA over corners; output CM within 4 mV of vcm.
+
+**Since.** The vbref replica went with the SC CMFB (docs/notes/preamp-cmfb-op.md); the cascoded
+reference fingers stay, and the continuous-time CMFB absorbs the residual sink error.

@@ -11,3 +11,6 @@ fail.
 **Fix.** Servo inductor of 1e3 H (still 6e8 ohm at 100 kHz) and a 1 pF MIM capacitor on ib inside
 the cell (a bias node worth decoupling anyway). The transient also starts cleanly without any servo:
 the cell alone settles its output CM within 1 us from the simulator's operating point.
+
+**Superseded.** The bench has no servo any more: the continuous-time CMFB defines the operating
+point (docs/notes/preamp-cmfb-op.md); the 1 pF on ib stays.
