@@ -3,14 +3,14 @@ Nowprox phase aligner: RST_N released in each of the four quarters (review R11)
 * once in each quarter of the carrier. The aligner must lock within two carrier periods of each release and the
 * four readings must agree within 0.2% FS (benches/align_post.py).
 .include frontend.inc
-.save v(bs) v(xdut.pa) v(xdut.rsti)
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
 .control
 foreach q 0 1 2 3
   let tr = 0.33e-6 + $q*125e-9
   alterparam trel = $&tr
   reset
   tran 5n 27.5u
-  wrdata align_{$q}.txt v(bs) v(xdut.pa) v(xdut.rsti)
+  wrdata align_{$q}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
   echo "release_ns_$q = $&tr"
 end
 .endc

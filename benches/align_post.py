@@ -12,8 +12,8 @@ if sorted(rel) != [0, 1, 2, 3]:
     raise SystemExit(f"release times missing from run.log: {sorted(rel)}")
 readings, locks = [], []
 for q in range(4):
-    t, (bs, pa, rsti) = bsm.load(os.path.join(d, f"align_{q}.txt"))
-    b, edges = bsm.bits(t, bs, pa, rsti, v)
+    t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(d, f"align_{q}.txt"))
+    b, edges = bsm.bits(t, bs, pa, rsti, v, ppb)
     r = bsm.reading(b)
     low = t[(t > rel[q]) & (rsti < v / 2)]
     if not len(low):

@@ -1,10 +1,11 @@
 """Reading a recorded Nowprox transient: the bitstream, cycle by cycle, and its sinc3 readings.
 
-A deck saves, with `wrdata FILE v(bs) v(xdut.pa) v(xdut.rsti) ...`, the bitstream pin, phase A of the modulator
-and the integrators' reset, which falls when the phase aligner locks. One bit is taken per modulator cycle, in
+A deck saves, with `wrdata FILE v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) ...`, the bitstream pin, phase A of
+the modulator, the integrators' reset, which falls when the phase aligner locks, and the polarity P. One bit is taken per modulator cycle, in
 the middle of QA (60 ns after phase A rises), where bs holds the decision of the cycle before. Bit 0 is the first
 cycle after lock. The phases run, unaligned, from RST_N's release; the aligner's load makes one cycle 375 ns
-long; from lock on, every cycle must last 250 ns.
+long; from lock on, every cycle must last 250 ns and P must alternate from cycle to cycle: a run in which the
+phase logic slipped is refused, not read.
 """
 import os
 
@@ -41,7 +42,7 @@ def lock_time(t, rsti, vdd):
     return t[low[0]]
 
 
-def bits(t, bs, pa, rsti, vdd):
+def bits(t, bs, pa, rsti, vdd, ppb=None):
     """+1/-1 per modulator cycle from the first rise of phase A after lock."""
     edges = rising(t, pa, vdd / 2)
     edges = edges[edges > lock_time(t, rsti, vdd)]
@@ -51,6 +52,11 @@ def bits(t, bs, pa, rsti, vdd):
     bad = np.where(np.abs(period - T_CYCLE) > 5e-9)[0]
     if len(bad):
         raise SystemExit(f"phase A is not periodic: cycle {bad[0]} lasts {period[bad[0]]*1e9:.1f} ns")
+    if ppb is not None:
+        p = np.interp(edges + 60e-9, t, ppb) > vdd / 2
+        same = np.where(p[1:] == p[:-1])[0]
+        if len(same):
+            raise SystemExit(f"the polarity P did not alternate at cycle {same[0] + 1}: the phase logic slipped")
     v = np.interp(edges + 60e-9, t, bs)
     v = v[edges + 60e-9 <= t[-1]]
     return np.where(v > vdd / 2, 1, -1), edges

@@ -7,8 +7,8 @@ v = bsm.vdd()
 d = bsm.rundir()
 r = {}
 for run in ("0", "100"):
-    t, (bs, pa, rsti) = bsm.load(os.path.join(d, f"dcinject_{run}.txt"))
-    b, _ = bsm.bits(t, bs, pa, rsti, v)
+    t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(d, f"dcinject_{run}.txt"))
+    b, _ = bsm.bits(t, bs, pa, rsti, v, ppb)
     r[run] = bsm.reading(b, count=4)
 print(f"reading_4mm = {r['0']:.5f}")
 print(f"reading_4mm_dc100u = {r['100']:.5f}")

@@ -8,8 +8,8 @@ d = bsm.rundir()
 r = {}
 for p in (1, 4):
     for tc in (-40, 27, 125):
-        t, (bs, pa, rsti) = bsm.load(os.path.join(d, f"drift-{p}-{tc}.txt"))
-        b, _ = bsm.bits(t, bs, pa, rsti, v)
+        t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(d, f"drift-{p}-{tc}.txt"))
+        b, _ = bsm.bits(t, bs, pa, rsti, v, ppb)
         r[p, tc] = bsm.reading(b)
         print(f"reading_{p}mm_{tc if tc >= 0 else 'm' + str(-tc)}c = {r[p, tc]:.5f}")
 span = r[1, 27] - r[4, 27]

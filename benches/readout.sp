@@ -4,7 +4,7 @@ Nowprox readout: readings at 1 mm and 4 mm, the +-20% drive step, power, the pla
 * case 1). A reading is the first sinc3/32 output whose window starts 8 cycles after lock
 * (benches/readout_post.py, which also gives the span, the drive shift and integrator 1's swing).
 .include frontend.inc
-.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.o1p) v(xdut.o1n) i(Vdd) v(vdda)
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.o1p) v(xdut.o1n) i(Vdd) v(vdda)
 .control
 foreach run 1mm 4mm 4mm_08 4mm_12 1mm_rp2
   alterparam pos=4
@@ -30,7 +30,7 @@ foreach run 1mm 4mm 4mm_08 4mm_12 1mm_rp2
   end
   reset
   tran 5n 27u
-  wrdata readout_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.o1p)-v(xdut.o1n)
+  wrdata readout_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.o1p)-v(xdut.o1n)
   if $is4 = 0
     meas tran idd avg i(Vdd) from=3u to=27u
     meas tran vsup avg v(vdda) from=3u to=27u

@@ -14,8 +14,8 @@ d = bsm.rundir()
 r = {}
 swing = 0.0
 for run in ("1mm", "4mm", "4mm_08", "4mm_12", "1mm_rp2"):
-    t, (bs, pa, rsti, o1) = bsm.load(os.path.join(d, f"readout_{run}.txt"))
-    b, edges = bsm.bits(t, bs, pa, rsti, v)
+    t, (bs, pa, rsti, ppb, o1) = bsm.load(os.path.join(d, f"readout_{run}.txt"))
+    b, edges = bsm.bits(t, bs, pa, rsti, v, ppb)
     r[run] = bsm.reading(b)
     after = t >= edges[0]
     swing = max(swing, float(np.max(np.abs(o1[after]))))

@@ -6,7 +6,7 @@ Nowprox feedthrough trim: no-target reading after trim against the same bench wi
 * no target with C_FT at the committed code; 1 mm and 4 mm with C_FT at the committed code (the span).
 * The committed code is the one the datasheet's procedure gives for the sensor's C_FT at typical (trimsearch).
 .include frontend.inc
-.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xi1.ip) v(xdut.xi1.in)
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in)
 .control
 * the committed trim code (docs/datasheet.md, "Feedthrough trim")
 set code_committed = 0
@@ -37,7 +37,7 @@ foreach run ref raw trimmed s1 s4
   meas tran dmark find vd at=0
   let dmark_uv = dmark*1e6
   echo "die_mark_$run = $&dmark_uv"
-  wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti)
+  wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
 end
 .endc
 .end

@@ -10,8 +10,8 @@ v = bsm.vdd()
 d = bsm.rundir()
 r = {}
 for run in ("ref", "raw", "trimmed", "s1", "s4"):
-    t, (bs, pa, rsti) = bsm.load(os.path.join(d, f"trim_{run}.txt"))
-    b, _ = bsm.bits(t, bs, pa, rsti, v)
+    t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(d, f"trim_{run}.txt"))
+    b, _ = bsm.bits(t, bs, pa, rsti, v, ppb)
     r[run] = bsm.reading(b)
 span = r["s1"] - r["s4"]
 if span <= 0:

@@ -97,7 +97,7 @@ def check(code):
 .include {header}
 .include {cells}
 {fe}
-.save v(bs) v(xdut.pa) v(xdut.rsti)
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
 .control
 set num_threads=1
 alterparam pos=0
@@ -105,12 +105,12 @@ alterparam cft={cft}
 alterparam code={c}
 reset
 tran 5n 51u
-wrdata trimsearch_{run}.txt v(bs) v(xdut.pa) v(xdut.rsti)
+wrdata trimsearch_{run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
 .endc
 .end
 """, "check_" + run)
-        t, (bs, pa, rsti) = bsm.load(os.path.join(env("SIGNOFF_DIR"), f"trimsearch_{run}.txt"))
-        b, _ = bsm.bits(t, bs, pa, rsti, vdd)
+        t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(env("SIGNOFF_DIR"), f"trimsearch_{run}.txt"))
+        b, _ = bsm.bits(t, bs, pa, rsti, vdd, ppb)
         readings[run] = bsm.reading(b, count=4)
     return readings
 
