@@ -1,4 +1,4 @@
-"""drift: reading change over -40 to 125 C, ppm of the 27 C span per degree."""
+"""drift: reading change over -40 to 125 C, ppm of the span (mean of the two ends) per degree."""
 import os
 
 import bitstream as bsm
@@ -7,13 +7,13 @@ v = bsm.vdd()
 d = bsm.rundir()
 r = {}
 for p in (1, 4):
-    for tc in (-40, 27, 125):
+    for tc in (-40, 125):
         t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(d, f"drift-{p}-{tc}.txt"))
         b, _ = bsm.bits(t, bs, pa, rsti, v, ppb)
         r[p, tc] = bsm.reading(b)
         print(f"reading_{p}mm_{tc if tc >= 0 else 'm' + str(-tc)}c = {r[p, tc]:.5f}")
-span = r[1, 27] - r[4, 27]
+span = 0.5 * (r[1, -40] - r[4, -40] + r[1, 125] - r[4, 125])
 if span <= 0:
-    raise SystemExit(f"span at 27 C is {100 * span:.2f}% FS")
+    raise SystemExit(f"mean span over -40 and 125 C is {100 * span:.2f}% FS")
 worst = max(abs(r[p, 125] - r[p, -40]) for p in (1, 4)) / span / 165.0
 print(f"ppm_span_per_c = {worst * 1e6:.1f}")

@@ -13,7 +13,9 @@ Rpp prip vcmc 1
 Rpr prep vcmc 1
 Rpn pren vcmc 1
 Iib vdda ib 5u
-Vclk clk8 0 pulse(0 {vdd} 1n 1n 1n 61.5n 125n)
+* CLK8 with every corner listed (benches/clk8.inc: a PULSE's corners are now and then missed)
+.include clk8.inc
+Rclk clks clk8 50
 Vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vdd})
 * the aligner's latch as it reads a current sin(wt): high from k = 0.5 to k = 2.5 of each 500 ns
 Vsgn sgn 0 pulse(0 {vdd} 62.5n 1n 1n 249n 500n)
@@ -29,7 +31,8 @@ Xcg vdda 0 clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3
 + npx_clkgen
 Xi1 vdda 0 prep pren drv prip vcmc t4 t3 t2 t1 t0 pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 rsti
 + o1p o1n vcmc ib npx_int1
-.option klu
+.option klu xmu=0.4
+* xmu = 0.4 damps the trapezoidal rule's ringing on the flops' nodes (benches/frontend.inc)
 .save v(o1p) v(o1n) v(pa) v(xi1.ip) v(xi1.in) v(rsti)
 .control
 tran 5n 10u

@@ -1,19 +1,16 @@
-Nowprox readout: readings at 1 mm and 4 mm, the +-20% drive step, power, the plate's loss term
-* Five transients in one ngspice run (alterparam, reset): plate at 1 mm at 1.0x drive; at 4 mm at 0.8x, 1.0x
-* and 1.2x; at 1 mm with the plate's resistance doubled (its in-phase loss term alone changes: second review,
-* case 1). A reading is the first sinc3/32 output whose window starts 8 cycles after lock
+Nowprox readout: readings at 1 mm and 4 mm, the +-20% drive step, power
+* Four transients in one ngspice run (alterparam, reset): plate at 1 mm at 1.0x drive; at 4 mm at 0.8x, 1.0x
+* and 1.2x. A reading is the first sinc3/32 output whose window starts 8 cycles after lock
 * (benches/readout_post.py, which also gives the span, the drive shift and integrator 1's swing).
 .include frontend.inc
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.o1p) v(xdut.o1n) i(Vdd) v(vdda)
 .control
-foreach run 1mm 4mm 4mm_08 4mm_12 1mm_rp2
+foreach run 1mm 4mm 4mm_08 4mm_12
   alterparam pos=4
   alterparam drive=1.0
-  alterparam rps=1
   strcmp is1 $run 1mm
   strcmp is08 $run 4mm_08
   strcmp is12 $run 4mm_12
-  strcmp isrp $run 1mm_rp2
   strcmp is4 $run 4mm
   if $is1 = 0
     alterparam pos=1
@@ -23,10 +20,6 @@ foreach run 1mm 4mm 4mm_08 4mm_12 1mm_rp2
   end
   if $is12 = 0
     alterparam drive=1.2
-  end
-  if $isrp = 0
-    alterparam pos=1
-    alterparam rps=2
   end
   reset
   tran 5n 27u

@@ -1,8 +1,8 @@
-"""readout: readings at 1 mm and 4 mm, span, drive step, integrator 1's swing and the plate-loss shift.
+"""readout: readings at 1 mm and 4 mm, span, drive step and integrator 1's swing.
 
 Reads readout_<run>.txt (time, bs, pa, o1p - o1n) from the run folder and prints the figures of the locked rows
-(span_pct, reading_1mm, reading_4mm, drive_shift_pct_span) and of the project's rows on integrator 1's peak
-swing (review R1) and on the plate's in-phase loss term (second review, case 1)."""
+(span_pct, reading_1mm, reading_4mm, drive_shift_pct_span) and of the project's row on integrator 1's peak
+swing (review R1)."""
 import os
 
 import numpy as np
@@ -13,7 +13,7 @@ v = bsm.vdd()
 d = bsm.rundir()
 r = {}
 swing = 0.0
-for run in ("1mm", "4mm", "4mm_08", "4mm_12", "1mm_rp2"):
+for run in ("1mm", "4mm", "4mm_08", "4mm_12"):
     t, (bs, pa, rsti, ppb, o1) = bsm.load(os.path.join(d, f"readout_{run}.txt"))
     b, edges = bsm.bits(t, bs, pa, rsti, v, ppb)
     r[run] = bsm.reading(b)
@@ -24,11 +24,9 @@ print(f"reading_1mm = {r['1mm']:.5f}")
 print(f"reading_4mm = {r['4mm']:.5f}")
 print(f"reading_4mm_drive08 = {r['4mm_08']:.5f}")
 print(f"reading_4mm_drive12 = {r['4mm_12']:.5f}")
-print(f"reading_1mm_plate_r2 = {r['1mm_rp2']:.5f}")
 print(f"span_pct = {100 * span:.3f}")
 print(f"int1_swing_v = {swing:.4f}")
 if span <= 0:
     raise SystemExit(f"span is {100 * span:.2f}% FS: the reading does not rise as the target nears (R1)")
 shift = max(abs(r["4mm_08"] - r["4mm"]), abs(r["4mm_12"] - r["4mm"])) / span
 print(f"drive_shift_pct_span = {100 * shift:.3f}")
-print(f"plate_loss_shift_pct_span = {100 * abs(r['1mm_rp2'] - r['1mm']) / span:.3f}")

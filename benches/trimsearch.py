@@ -6,22 +6,17 @@ A command bench (signoff runs it at tt with $SIGNOFF_HEADER, $SIGNOFF_NETLIST an
    itself, 1 V at 100 kHz between the two coils, C = Im(I) / w. (The sensor model alone: the chip is off.)
 2. Read the trim code for that capacitance from the datasheet's table (docs/datasheet.md, "Feedthrough trim":
    the script parses the table itself, so the datasheet is what is tested).
-3. Check the code: the no-target reading with the sensor's C_FT at that code against the same bench without
-   C_FT at code 0, each the mean of four consecutive sinc3/32 outputs (the second review, case 2: the no-C_FT
-   run is the check, not a step of the procedure).
-Prints cft_pf, code, code_error_lsb (|code - the committed code of benches/trim.sp|) and check_residual_lsb.
+3. Compare the code with the code committed in benches/trim.sp. The trim bench is the check of that code: its
+   no-target reading at that code against the same bench without C_FT, at every corner and over the mismatch
+   samples (the second review, case 2: the no-C_FT run is the check, not a step of the procedure).
+Prints cft_pf, code and code_error_lsb (|code - the committed code of benches/trim.sp|).
 """
 import os
 import re
 import subprocess
-import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, HERE)
-import bitstream as bsm  # noqa: E402
-
-LSB_FS = 0.0018          # one trim step in FS: 22 fF x w L1 / (2 C_REF R_S), spice/npx_int1.spice
 
 
 def env(name):
@@ -83,38 +78,6 @@ echo "cft_meas_pf = $&cpf"
     return abs(float(m.group(1)))
 
 
-def check(code):
-    header = env("SIGNOFF_HEADER")
-    cells = env("SIGNOFF_NETLIST")
-    fe = open(os.path.join(HERE, "frontend.inc")).read()
-    fe = fe.replace(".include ../spice/npx_afe.spice", f".include {os.path.join(ROOT, 'spice', 'npx_afe.spice')}")
-    fe = fe.replace(".include ../sensor/npx_sensor.spice",
-                    f".include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}")
-    vdd = float(env("SIGNOFF_VDD"))
-    readings = {}
-    for run, cft, c in (("ref", "0", 0), ("trimmed", "9.502p", code)):
-        ngspice(f"""trimsearch check run {run}
-.include {header}
-.include {cells}
-{fe}
-.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
-.control
-set num_threads=1
-alterparam pos=0
-alterparam cft={cft}
-alterparam code={c}
-reset
-tran 5n 51u
-wrdata trimsearch_{run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
-.endc
-.end
-""", "check_" + run)
-        t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(env("SIGNOFF_DIR"), f"trimsearch_{run}.txt"))
-        b, _ = bsm.bits(t, bs, pa, rsti, vdd, ppb)
-        readings[run] = bsm.reading(b, count=4)
-    return readings
-
-
 def main():
     cft = measure_cft()
     table = datasheet_table()
@@ -125,10 +88,6 @@ def main():
     print(f"cft_pf = {cft:.4f}")
     print(f"code = {code}")
     print(f"code_error_lsb = {abs(code - committed_code())}")
-    r = check(code)
-    print(f"reading_no_target_no_cft = {r['ref']:.5f}")
-    print(f"reading_no_target_trimmed = {r['trimmed']:.5f}")
-    print(f"check_residual_lsb = {abs(r['trimmed'] - r['ref']) / LSB_FS:.3f}")
 
 
 if __name__ == "__main__":

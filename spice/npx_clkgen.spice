@@ -33,42 +33,29 @@
 * ---- input buffering: CLK8 arrives through 50 ohm with finite edges; one buffer sharpens it for the flops
 Xbclk clk8 vssa vssa vdda vdda ck sky130_fd_sc_hd__buf_2
 
-* Hold margin: every flop output that feeds a flop's D input goes through two delay gates (about 1 ns at tt,
-* 0.6 ns at ff_cold), so that D moves well after the clock edge that moved it. With only a flop's clock-to-Q
-* (0.35 ns) the counter lost a count now and then in ngspice, whose time step across a clock edge can exceed
-* that (docs/notes/clkgen-hold-margin.md).
+* Hold: each flop-to-flop path is a clock-to-Q (0.35 ns at tt) plus a gate, against a hold time below 0.1 ns:
+* no delay gates are needed. (Counts lost now and then in ngspice came from time steps across a clock edge and
+* the trapezoidal rule's ringing, not from the circuit: docs/notes/clkgen-hold-margin.md.)
 * ---- reset synchroniser: two flops, so that RST_N may be released in any quarter
 Xtie vssa vssa vdda vdda one zero sky130_fd_sc_hd__conb_1
 Xr1 ck one rst_n vssa vssa vdda vdda r1 sky130_fd_sc_hd__dfrtp_1
-Xr1d1 r1 vssa vssa vdda vdda r1a sky130_fd_sc_hd__dlygate4sd3_1
-Xr1d2 r1a vssa vssa vdda vdda r1s sky130_fd_sc_hd__dlygate4sd3_1
-Xr2 ck r1s rst_n vssa vssa vdda vdda rs sky130_fd_sc_hd__dfrtp_1
+Xr2 ck r1 rst_n vssa vssa vdda vdda rs sky130_fd_sc_hd__dfrtp_1
 
 * ---- aligner: s1 = sign at the previous mid-quarter, v1 = s1 holds a real sample
 Xs1 ck sgn rs vssa vssa vdda vdda s1 sky130_fd_sc_hd__dfrtp_1
 Xv1 ck one rs vssa vssa vdda vdda v1 sky130_fd_sc_hd__dfrtp_1
-Xs1d1 s1 vssa vssa vdda vdda s1a sky130_fd_sc_hd__dlygate4sd3_1
-Xs1d2 s1a vssa vssa vdda vdda s1s sky130_fd_sc_hd__dlygate4sd3_1
-Xv1d1 v1 vssa vssa vdda vdda v1a sky130_fd_sc_hd__dlygate4sd3_1
-Xv1d2 v1a vssa vssa vdda vdda v1s sky130_fd_sc_hd__dlygate4sd3_1
-Xs1n s1s vssa vssa vdda vdda s1n sky130_fd_sc_hd__inv_1
-Xfnd v1s s1n sgn vssa vssa vdda vdda found sky130_fd_sc_hd__and3_1
-Xlkd1 lock vssa vssa vdda vdda locka sky130_fd_sc_hd__dlygate4sd3_1
-Xlkd2 locka vssa vssa vdda vdda locks sky130_fd_sc_hd__dlygate4sd3_1
-Xlkor locks found vssa vssa vdda vdda lockd sky130_fd_sc_hd__or2_1
+Xs1n s1 vssa vssa vdda vdda s1n sky130_fd_sc_hd__inv_1
+Xfnd v1 s1n sgn vssa vssa vdda vdda found sky130_fd_sc_hd__and3_1
+Xlkor lock found vssa vssa vdda vdda lockd sky130_fd_sc_hd__or2_1
 Xlock ck lockd rs vssa vssa vdda vdda lock sky130_fd_sc_hd__dfrtp_1
 
 * ---- quarter counter: cleared by RST_N, counts from its release (the phases run, unaligned, while the
 * integrators are held in reset); the aligner loads q = 1 once, at the edge where it finds k = 1.
 * q0' = !q0 or 1 on load; q1' = q1 ^ q0 or 0 on load.
-Xlki locks vssa vssa vdda vdda lockb sky130_fd_sc_hd__inv_1
+Xlki lock vssa vssa vdda vdda lockb sky130_fd_sc_hd__inv_1
 Xld found lockb vssa vssa vdda vdda loadb sky130_fd_sc_hd__nand2_1
-Xq0d1 q0 vssa vssa vdda vdda q0a sky130_fd_sc_hd__dlygate4sd3_1
-Xq0d2 q0a vssa vssa vdda vdda q0s sky130_fd_sc_hd__dlygate4sd3_1
-Xq1d1 q1 vssa vssa vdda vdda q1a sky130_fd_sc_hd__dlygate4sd3_1
-Xq1d2 q1a vssa vssa vdda vdda q1s sky130_fd_sc_hd__dlygate4sd3_1
-Xq0n loadb q0s vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
-Xq1x q1s q0s vssa vssa vdda vdda q1x sky130_fd_sc_hd__xor2_1
+Xq0n loadb q0 vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
+Xq1x q1 q0 vssa vssa vdda vdda q1x sky130_fd_sc_hd__xor2_1
 Xq1a loadb q1x vssa vssa vdda vdda q1d sky130_fd_sc_hd__and2_1
 Xq0 ck q0d rs vssa vssa vdda vdda q0 sky130_fd_sc_hd__dfrtp_1
 Xq1 ck q1d rs vssa vssa vdda vdda q1 sky130_fd_sc_hd__dfrtp_1

@@ -12,7 +12,7 @@ yet, and is listed.
 | R1 | signs of the reading | readout bench: span_pct > 0 (readout_post.py stops the run on a span <= 0) and the row int1_swing (integrator 1's peak differential output over the readout runs, <= 0.6 V) at every corner | STATUS_R1 |
 | R2 | the driver inverts; timing from the current | driver bench: phase_deg of i against -v_CAR (row driver_phase, <= 1 deg); the phase aligner takes P from the sign of v_R (npx_clkgen); readout's int1_swing row | STATUS_R2 |
 | R3 | DC in the DAC reference folds noise | npx_int1's peak-to-peak C_REF pairs; dcinject bench: 100 uA into DRV, mean of four sinc3/32 outputs, row dc_injection (<= 0.1% FS, tt). The model's V_dc term is not built (signoff/pending: model) | STATUS_R3 |
-| R4 | trim LSB and tracking | C_T samples PRIP - VCMC at the zero crossing, 22 fF units (0.18% FS a step, +-2.7% FS); trim bench at every corner and over five mismatch samples (locked rows trim, trim_mismatch), before_pct_span printed; trimsearch averages four sinc3/32 outputs per check point, row trimsearch_code | STATUS_R4 |
+| R4 | trim LSB and tracking | C_T samples PRIP - VCMC at the zero crossing, 22 fF units (0.18% FS a step, +-2.7% FS); trim bench at every corner and over five mismatch samples (locked rows trim, trim_mismatch), before_pct_span printed; trimsearch follows the datasheet's procedure to a code, row trimsearch_code | STATUS_R4 |
 | R5 | the coil cannot give the span at 28 mV FS | sensor/gen_sensor.py prints w Re(M_eff): 28.99 ohm (none), 27.40 (4 mm), 24.01 (2 mm), 18.88 (1 mm); tests/test_sensor.py checks Greenhouse's method against tests/cases/greenhouse_hand_worked.md; FS at the pick-up set by u(no target) = 1.75, c = 1.55 (spice/npx_int1.spice); readout rows at every corner | STATUS_R5 |
 | R6 | driver headroom at ss_cold | driver bench at ss_cold and 1.2x: out_window_vpp (row driver_window), composite_margin_mv, hd3_rej_db (row driver_hd3), idc_ua (row driver_dc); readout's drive_step row at every corner | STATUS_R6 |
 | R7 | noise budget | preamp bench: noise_nv from .noise (row preamp_noise, <= 3.5 nV/rtHz); the model that adds kT/C and prints each term is not built (signoff/pending: model) | STATUS_R7 |
@@ -27,8 +27,8 @@ Each case was read against the design as built, and run where a run could show i
 
 | case | what it says, in short | what was done | status |
 |---|---|---|---|
-| 1 | the preamp lags 8 to 11 deg at 2 MHz, so the sample taken at the current's zero crossing picks up sin(lag) of the plate's in-phase loss term, which changes with alloy and temperature | the readout bench runs 1 mm a second time with the plate's resistance alone doubled; row plate_loss (<= 1% of span) at every corner | STATUS_C1 |
-| 2 | the trim procedure needed the no-C_FT reading, which no real board can give | the datasheet's procedure now reads the code from a table of C_FT, measured unpowered between the coils (docs/datasheet.md, "Feedthrough trim"); trimsearch follows it (LCR step on the sensor, table read from the datasheet) and keeps the no-C_FT run only as the check; row trimsearch_code | STATUS_C2 |
+| 1 | the preamp lags 8 to 11 deg at 2 MHz, so the sample taken at the current's zero crossing picks up sin(lag) of the plate's in-phase loss term, which changes with alloy and temperature | the plateloss bench runs 1 mm with the plate's resistance as modelled and doubled (the loss term alone changes); row plate_loss (<= 0.4% FS, 1% of the 40% typical span) at tt | STATUS_C1 |
+| 2 | the trim procedure needed the no-C_FT reading, which no real board can give | the datasheet's procedure now reads the code from a table of C_FT, measured unpowered between the coils (docs/datasheet.md, "Feedthrough trim"); trimsearch follows it (LCR step on the sensor, table read from the datasheet); the no-C_FT run is only the check, in the trim bench (its ref run against the committed code at every corner and mismatch sample); row trimsearch_code | STATUS_C2 |
 | 3 | the preamp's 0.3% compression alone limits SNDR to about 69 dB, and a tone above 500 Hz hides it | the preamp row is tightened to compression <= 0.1% at 0.3 V at every corner (row preamp_compression); the model (not built) must carry the measured nonlinearity and an SNDR tone below 333 Hz: the rule stands in signoff/pending under model_sndr_tone | STATUS_C3 |
 | 4 | driver current noise is missing from the SNDR budget and can exceed it | the driver bench prints inoise_pa and pickup_noise_uv (.noise of driver and sensor, 0.1 to 50 MHz, 12 MHz first-order weighting); row driver_noise (<= 12 uV, the share the plan's table leaves) | STATUS_C4 |
 | 5 | the trim mismatch row compared runs from different random dies | signoff keeps a sample's mismatch across alterparam and reset; the trim bench prints a mismatch-set operating-point voltage (integrator 1's OTA offset in reset) in each of its five runs, and row trim_same_die holds their spread at 0 over the five samples | STATUS_C5 |
