@@ -23,6 +23,8 @@ lock:
 
 check: test
 	$(PYTHON) sensor/gen_sensor.py --check
+	$(PYTHON) benches/clk8.py --check
+	$(PYTHON) docs/trimtable.py --check
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (open items, printed whole)"; cat signoff/pending
 

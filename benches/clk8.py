@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes benches/clk8.inc: the whole-circuit benches' CLK8 source, an 8 MHz square wave drawn as one long
-PWL with every corner listed (python3 benches/clk8.py).
+PWL with every corner listed (python3 benches/clk8.py; --check compares instead of writing).
 
 Why a listed PWL and not PULSE: ngspice steps onto the corners of a source as breakpoints, and cuts its
 step there. For a periodic PULSE it works the next corner out modulo the period, and at late periods it now
@@ -9,6 +9,7 @@ metastable point and resolve either way (docs/notes/clkgen-hold-margin.md). A sm
 breakpoints fails the same way, more often. Listed corners are never missed.
 """
 import os
+import sys
 
 T = 125e-9          # CLK8 period
 T0 = 1e-9           # first rising edge starts here (the driver's delay at tt): edges at k T + T0
@@ -36,7 +37,14 @@ def main():
     if row:
         lines.append("+ " + " ".join(row))
     lines.append("+ )")
-    open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "clk8.inc"), "w").write("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "clk8.inc")
+    if "--check" in sys.argv[1:]:
+        if not os.path.exists(path) or open(path).read() != text:
+            raise SystemExit("benches/clk8.inc differs from what benches/clk8.py writes: run python3 benches/clk8.py")
+        print("benches/clk8.inc is what benches/clk8.py writes")
+        return
+    open(path, "w").write(text)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 Nowprox feedthrough trim: no-target reading after trim against the same bench without feedthrough
-* Five transients in one ngspice run (alterparam, reset), one die: signoff keeps a sample's mismatch across
+* Five runs in one ngspice run (alterparam, reset), one die: signoff keeps a sample's mismatch across
 * alterparam and reset, and each run prints the integrator 1 OTA's input offset at the operating point (in reset,
 * a pure mismatch figure) so that benches/trim_post.py can show all five runs are the same die (second review,
 * case 5). Runs: no target without C_FT at code 0 (the reference); no target with C_FT at code 0 (before trim);
 * no target with C_FT at the committed code; 1 mm and 4 mm with C_FT at the committed code (the span).
 * The committed code is the one the datasheet's procedure gives for the sensor's C_FT at typical (trimsearch).
+* While that code is 0, the trimmed circuit is the raw one, parameter for parameter: its run then solves the
+* operating point only (for its die mark) and the post script takes the raw run's reading for it.
 .include frontend.inc
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in)
 .control
@@ -31,13 +33,27 @@ foreach run ref raw trimmed s1 s4
   if $iss4 = 0
     alterparam pos=4
   end
+  strcmp istr $run trimmed
+  set same = 0
+  if $istr = 0
+    if $code_committed = 0
+      set same = 1
+    end
+  end
   reset
-  tran 5n 27u
-  let vd = v(xdut.xi1.ip) - v(xdut.xi1.in)
-  meas tran dmark find vd at=0
-  let dmark_uv = dmark*1e6
-  echo "die_mark_$run = $&dmark_uv"
-  wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
+  if $same = 1
+    op
+    let dmark_uv = (v(xdut.xi1.ip) - v(xdut.xi1.in))*1e6
+    echo "die_mark_$run = $&dmark_uv"
+    echo "trimmed_is_raw = 1"
+  else
+    tran 5n 27u
+    let vd = v(xdut.xi1.ip) - v(xdut.xi1.in)
+    meas tran dmark find vd at=0
+    let dmark_uv = dmark*1e6
+    echo "die_mark_$run = $&dmark_uv"
+    wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
+  end
 end
 .endc
 .end

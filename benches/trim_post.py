@@ -1,6 +1,8 @@
 """trim: residual of the feedthrough after trim, the error before it, the no-target reading, one die.
 
-Reads trim_<run>.txt (time, bs, pa) and the die marks that the deck printed (run.log) from the run folder."""
+Reads trim_<run>.txt (time, bs, pa) and the die marks that the deck printed (run.log) from the run folder. While the
+committed code is 0 the deck runs no separate trimmed transient (it would be the raw run again) and says so in
+run.log; the raw run's reading then stands for it."""
 import os
 import re
 
@@ -8,15 +10,19 @@ import bitstream as bsm
 
 v = bsm.vdd()
 d = bsm.rundir()
+log = open(os.path.join(d, "run.log")).read()
+same = re.search(r"^trimmed_is_raw = 1", log, re.M) is not None
 r = {}
 for run in ("ref", "raw", "trimmed", "s1", "s4"):
+    if run == "trimmed" and same:
+        r[run] = r["raw"]
+        continue
     t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(d, f"trim_{run}.txt"))
     b, _ = bsm.bits(t, bs, pa, rsti, v, ppb)
     r[run] = bsm.reading(b)
 span = r["s1"] - r["s4"]
 if span <= 0:
     raise SystemExit(f"span is {100 * span:.2f}% FS in the trim bench")
-log = open(os.path.join(d, "run.log")).read()
 marks = [float(x) for x in re.findall(r"^die_mark_\w+ = ([-+0-9.eE]+)", log, re.M)]
 if len(marks) != 5:
     raise SystemExit(f"expected five die marks in run.log, found {len(marks)}")

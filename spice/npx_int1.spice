@@ -52,14 +52,14 @@ Xi_g4 g4 vssa vssa vdda vdda g4_b sky130_fd_sc_hd__inv_1
 
 * ---- OTA and its choppers
 Xota vdda vssa ip in op on vcm ib pa pb npx_ota
-Xci1 vdda vssa vgp ip pr prn npx_sw w=4        $ input chopper, straight: 4 um keeps R_on (~300 ohm) small in the loop
-Xci2 vdda vssa vgn in pr prn npx_sw w=4
-Xci3 vdda vssa vgp in prn pr npx_sw w=4       $ input chopper, crossed
-Xci4 vdda vssa vgn ip prn pr npx_sw w=4
-Xco1 vdda vssa op o1p pr prn npx_sw w=4        $ output chopper, straight
-Xco2 vdda vssa on o1n pr prn npx_sw w=4
-Xco3 vdda vssa op o1n prn pr npx_sw w=4       $ output chopper, crossed
-Xco4 vdda vssa on o1p prn pr npx_sw w=4
+Xci1 vdda vssa vgp ip pr prn npx_sw w=6        $ input chopper, straight: 6 um keeps R_on small in the loop (1.9 kohm worst, ss_cold)
+Xci2 vdda vssa vgn in pr prn npx_sw w=6
+Xci3 vdda vssa vgp in prn pr npx_sw w=6       $ input chopper, crossed
+Xci4 vdda vssa vgn ip prn pr npx_sw w=6
+Xco1 vdda vssa op o1p pr prn npx_sw w=6        $ output chopper, straight
+Xco2 vdda vssa on o1n pr prn npx_sw w=6
+Xco3 vdda vssa op o1n prn pr npx_sw w=6       $ output chopper, crossed
+Xco4 vdda vssa on o1p prn pr npx_sw w=6
 
 * ---- integrating capacitors (outside the choppers) and their reset
 XCIp vgp o1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57    $ C_I1 = 4.0 pF (2 fF/um2, edge +0.15 um)
@@ -70,78 +70,78 @@ Xrs2 vdda vssa vgn o1p rsti rsti_b npx_sw w=1
 * ---- C_S: samples the preamp output in QA, transfers in QB with sign P_n (= prn during QB)
 XCSp sp vgsp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58    $ C_S = 3.0 pF; top plate (first pin) to the summing side
 XCSn sn vgsn sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-Xs1 vdda vssa prep sp pa pa_b npx_sw w=2        $ 3 pF tracked through ~1 kohm: settles in ~3 ns of 120 ns
-Xs2 vdda vssa pren sn pa pa_b npx_sw w=2
-Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=2      $ top plate to vcm; opens first (bottom-plate sampling)
-Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=2
-Xs5 vdda vssa sp sn pb pb_b npx_sw w=2          $ transfer: input plates shorted
-Xs6 vdda vssa vgsp vgp tn tn_b npx_sw w=2       $ transfer straight (P_n = +1)
-Xs7 vdda vssa vgsn vgn tn tn_b npx_sw w=2
-Xs8 vdda vssa vgsp vgn tp tp_b npx_sw w=2       $ transfer crossed (P_n = -1)
-Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=2
+Xs1 vdda vssa prep sp pa pa_b npx_sw w=4        $ 3 pF tracked through 0.4 kohm (tt) to 2.9 kohm (ss_cold): lag 0.9 to 6 deg
+Xs2 vdda vssa pren sn pa pa_b npx_sw w=4
+Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=4      $ top plate to vcm; opens first (bottom-plate sampling)
+Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=4
+Xs5 vdda vssa sp sn pb pb_b npx_sw w=4          $ transfer: input plates shorted
+Xs6 vdda vssa vgsp vgp tn tn_b npx_sw w=4       $ transfer straight (P_n = +1)
+Xs7 vdda vssa vgsn vgn tn tn_b npx_sw w=4
+Xs8 vdda vssa vgsp vgn tp tp_b npx_sw w=4       $ transfer crossed (P_n = -1)
+Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=4
 
 * ---- C_CTR: samples v_R in QB, transfers in QA with sign P_n
 XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20    $ C_CTR = 2.8 pF: c = 1.35 as transferred (see the header)
 XCCn cn vgcn sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20
-Xc1 vdda vssa drv cp pb pb_b npx_sw w=2
-Xc2 vdda vssa prip cn pb pb_b npx_sw w=2
-Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=2
-Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=2
-Xc5 vdda vssa cp cn pa pa_b npx_sw w=2
-Xc6 vdda vssa vgcp vgp xp xp_b npx_sw w=2
-Xc7 vdda vssa vgcn vgn xp xp_b npx_sw w=2
-Xc8 vdda vssa vgcp vgn xn xn_b npx_sw w=2
-Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=2
+Xc1 vdda vssa drv cp pb pb_b npx_sw w=4
+Xc2 vdda vssa prip cn pb pb_b npx_sw w=4
+Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=4
+Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=4
+Xc5 vdda vssa cp cn pa pa_b npx_sw w=4
+Xc6 vdda vssa vgcp vgp xp xp_b npx_sw w=4
+Xc7 vdda vssa vgcn vgn xp xp_b npx_sw w=4
+Xc8 vdda vssa vgcp vgn xn xn_b npx_sw w=4
+Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=4
 
 * ---- C_REF, peak to peak: A0/B0 track when P = +1 (tp), A1/B1 when P = -1 (tn)
 * A0: new sample when P = +1, sign +D: straight on g1 (pa.P.D), crossed on g2 (pa.P.!D)
 XA0p a0p vga0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ C_REF = 1.0 pF
 XA0n a0n vga0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xa01 vdda vssa drv a0p tp tp_b npx_sw w=1
-Xa02 vdda vssa prip a0n tp tp_b npx_sw w=1
-Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=1
-Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=1
-Xa05 vdda vssa a0p a0n xp xp_b npx_sw w=1
-Xa06 vdda vssa vga0p vgp g1 g1_b npx_sw w=1
-Xa07 vdda vssa vga0n vgn g1 g1_b npx_sw w=1
-Xa08 vdda vssa vga0p vgn g2 g2_b npx_sw w=1
-Xa09 vdda vssa vga0n vgp g2 g2_b npx_sw w=1
+Xa01 vdda vssa drv a0p tp tp_b npx_sw w=1.5
+Xa02 vdda vssa prip a0n tp tp_b npx_sw w=1.5
+Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=1.5
+Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=1.5
+Xa05 vdda vssa a0p a0n xp xp_b npx_sw w=1.5
+Xa06 vdda vssa vga0p vgp g1 g1_b npx_sw w=1.5
+Xa07 vdda vssa vga0n vgn g1 g1_b npx_sw w=1.5
+Xa08 vdda vssa vga0p vgn g2 g2_b npx_sw w=1.5
+Xa09 vdda vssa vga0n vgp g2 g2_b npx_sw w=1.5
 * B1: sampled when P = -1, used a cycle later when P = +1 with sign -D: straight on g2, crossed on g1
 XB1p b1p vgb1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XB1n b1n vgb1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xb11 vdda vssa drv b1p tn tn_b npx_sw w=1
-Xb12 vdda vssa prip b1n tn tn_b npx_sw w=1
-Xb13 vdda vssa vgb1p vcm tne tne_b npx_sw w=1
-Xb14 vdda vssa vgb1n vcm tne tne_b npx_sw w=1
-Xb15 vdda vssa b1p b1n xp xp_b npx_sw w=1
-Xb16 vdda vssa vgb1p vgp g2 g2_b npx_sw w=1
-Xb17 vdda vssa vgb1n vgn g2 g2_b npx_sw w=1
-Xb18 vdda vssa vgb1p vgn g1 g1_b npx_sw w=1
-Xb19 vdda vssa vgb1n vgp g1 g1_b npx_sw w=1
+Xb11 vdda vssa drv b1p tn tn_b npx_sw w=1.5
+Xb12 vdda vssa prip b1n tn tn_b npx_sw w=1.5
+Xb13 vdda vssa vgb1p vcm tne tne_b npx_sw w=1.5
+Xb14 vdda vssa vgb1n vcm tne tne_b npx_sw w=1.5
+Xb15 vdda vssa b1p b1n xp xp_b npx_sw w=1.5
+Xb16 vdda vssa vgb1p vgp g2 g2_b npx_sw w=1.5
+Xb17 vdda vssa vgb1n vgn g2 g2_b npx_sw w=1.5
+Xb18 vdda vssa vgb1p vgn g1 g1_b npx_sw w=1.5
+Xb19 vdda vssa vgb1n vgp g1 g1_b npx_sw w=1.5
 * A1: new sample when P = -1, sign -D: straight on g3 (pa.!P.!D), crossed on g4 (pa.!P.D)
 XA1p a1p vga1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XA1n a1n vga1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xa11 vdda vssa drv a1p tn tn_b npx_sw w=1
-Xa12 vdda vssa prip a1n tn tn_b npx_sw w=1
-Xa13 vdda vssa vga1p vcm tne tne_b npx_sw w=1
-Xa14 vdda vssa vga1n vcm tne tne_b npx_sw w=1
-Xa15 vdda vssa a1p a1n xn xn_b npx_sw w=1
-Xa16 vdda vssa vga1p vgp g3 g3_b npx_sw w=1
-Xa17 vdda vssa vga1n vgn g3 g3_b npx_sw w=1
-Xa18 vdda vssa vga1p vgn g4 g4_b npx_sw w=1
-Xa19 vdda vssa vga1n vgp g4 g4_b npx_sw w=1
+Xa11 vdda vssa drv a1p tn tn_b npx_sw w=1.5
+Xa12 vdda vssa prip a1n tn tn_b npx_sw w=1.5
+Xa13 vdda vssa vga1p vcm tne tne_b npx_sw w=1.5
+Xa14 vdda vssa vga1n vcm tne tne_b npx_sw w=1.5
+Xa15 vdda vssa a1p a1n xn xn_b npx_sw w=1.5
+Xa16 vdda vssa vga1p vgp g3 g3_b npx_sw w=1.5
+Xa17 vdda vssa vga1n vgn g3 g3_b npx_sw w=1.5
+Xa18 vdda vssa vga1p vgn g4 g4_b npx_sw w=1.5
+Xa19 vdda vssa vga1n vgp g4 g4_b npx_sw w=1.5
 * B0: sampled when P = +1, used a cycle later when P = -1 with sign +D: straight on g4, crossed on g3
 XB0p b0p vgb0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XB0n b0n vgb0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xb01 vdda vssa drv b0p tp tp_b npx_sw w=1
-Xb02 vdda vssa prip b0n tp tp_b npx_sw w=1
-Xb03 vdda vssa vgb0p vcm tpe tpe_b npx_sw w=1
-Xb04 vdda vssa vgb0n vcm tpe tpe_b npx_sw w=1
-Xb05 vdda vssa b0p b0n xn xn_b npx_sw w=1
-Xb06 vdda vssa vgb0p vgp g4 g4_b npx_sw w=1
-Xb07 vdda vssa vgb0n vgn g4 g4_b npx_sw w=1
-Xb08 vdda vssa vgb0p vgn g3 g3_b npx_sw w=1
-Xb09 vdda vssa vgb0n vgp g3 g3_b npx_sw w=1
+Xb01 vdda vssa drv b0p tp tp_b npx_sw w=1.5
+Xb02 vdda vssa prip b0n tp tp_b npx_sw w=1.5
+Xb03 vdda vssa vgb0p vcm tpe tpe_b npx_sw w=1.5
+Xb04 vdda vssa vgb0n vcm tpe tpe_b npx_sw w=1.5
+Xb05 vdda vssa b0p b0n xn xn_b npx_sw w=1.5
+Xb06 vdda vssa vgb0p vgp g4 g4_b npx_sw w=1.5
+Xb07 vdda vssa vgb0n vgn g4 g4_b npx_sw w=1.5
+Xb08 vdda vssa vgb0p vgn g3 g3_b npx_sw w=1.5
+Xb09 vdda vssa vgb0n vgp g3 g3_b npx_sw w=1.5
 
 * ---- C_T, the feedthrough trim: samples PRIP - VCMC with C_S's timing and sign (R4). Bit k's pair is
 * (22 fF x 2^k) per side; its input plates see (prip, vcmc) for a positive code, (vcmc, prip) for a negative

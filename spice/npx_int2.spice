@@ -28,13 +28,13 @@ Xr2 vdda vssa vgn o2p rsti rsti_b npx_sw w=1
 * C_21 samples integrator 1
 X21p s21p vs21p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ C_21 = 1.0 pF
 X21n s21n vs21n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xs1 vdda vssa o1p s21p pb pb_b npx_sw w=1
-Xs2 vdda vssa o1n s21n pb pb_b npx_sw w=1
-Xs3 vdda vssa vs21p vcm pbe pbe_b npx_sw w=1
-Xs4 vdda vssa vs21n vcm pbe pbe_b npx_sw w=1
-Xs5 vdda vssa s21p s21n pa pa_b npx_sw w=1
-Xs6 vdda vssa vs21p vgp pa pa_b npx_sw w=1
-Xs7 vdda vssa vs21n vgn pa pa_b npx_sw w=1
+Xs1 vdda vssa o1p s21p pb pb_b npx_sw w=2
+Xs2 vdda vssa o1n s21n pb pb_b npx_sw w=2
+Xs3 vdda vssa vs21p vcm pbe pbe_b npx_sw w=2
+Xs4 vdda vssa vs21n vcm pbe pbe_b npx_sw w=2
+Xs5 vdda vssa s21p s21n pa pa_b npx_sw w=2
+Xs6 vdda vssa vs21p vgp pa pa_b npx_sw w=2
+Xs7 vdda vssa vs21n vgn pa pa_b npx_sw w=2
 * C_22, the DAC: input plates at vcm while tracking, at vdda / vssa by D in the transfer
 X22p s22p vs22p sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27    $ C_22 = 0.11 pF
 X22n s22n vs22n sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
