@@ -5,8 +5,8 @@ Nowprox feedthrough trim: no-target reading after trim against the same bench wi
 * case 5). Runs: no target without C_FT at code 0 (the reference); no target with C_FT at code 0 (before trim);
 * no target with C_FT at the committed code; 1 mm and 4 mm with C_FT at the committed code (the span).
 * The committed code is the one the datasheet's procedure gives for the sensor's C_FT at typical (trimsearch).
-* While that code is 0, the trimmed circuit is the raw one, parameter for parameter: its run then solves the
-* operating point only (for its die mark) and the post script takes the raw run's reading for it.
+* While that code is 0, the trimmed circuit is the raw one, parameter for parameter: its run then lasts 10 ns
+* only (for its die mark, taken as in every run) and the post script takes the raw run's reading for it.
 .include frontend.inc
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in)
 .control
@@ -42,8 +42,10 @@ foreach run ref raw trimmed s1 s4
   end
   reset
   if $same = 1
-    op
-    let dmark_uv = (v(xdut.xi1.ip) - v(xdut.xi1.in))*1e6
+    tran 5n 10n
+    let vd = v(xdut.xi1.ip) - v(xdut.xi1.in)
+    meas tran dmark find vd at=0
+    let dmark_uv = dmark*1e6
     echo "die_mark_$run = $&dmark_uv"
     echo "trimmed_is_raw = 1"
   else
