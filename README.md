@@ -39,8 +39,8 @@ Schematic simulations (no layout yet), from `signoff sim` runs of 2026-12-21 on 
 at its rows' corners. Runs: **B** the block benches (driver, preamp, ota, comparator, bias; all four corners);
 **W** the whole-circuit benches readout, trim, drift and dcinject (readout and trim at all four corners, drift
 and dcinject at tt; trim then ran its trimmed case as a fifth transient, now folded into the raw one while the
-committed code is 0); **P** plateloss at all four corners; **O** offset over five mismatch samples at tt;
-**A** align at tt. `make check` (CI) reruns all of them and prints signoff's table; the last CI run's wall time
+committed code is 0), and align at tt; **P** plateloss at all four corners; **O** offset over five mismatch samples at tt.
+`make check` (CI) reruns all of them and prints signoff's table; the last CI run's wall time
 is printed by `.ci/run` (see below).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | run |
@@ -54,9 +54,9 @@ is printed by `.ci/run` (see below).
 | no-target reading after trim (FS) | -0.289 | -0.080 | -0.021 | **-0.619** | +-0.6 | W |
 | trim residual (% of span) | 0.025 | 0.055 | 0.000 | 0.13 (readout span) | <= 1 | W |
 | plate loss: 1 mm shift, plate R doubled (% FS) | 0.26 | **0.46** | 0.06 | 0.05 | <= 0.4 | P |
-| 100 uA DC into DRV: 4 mm shift (% FS) | DC_TT | | | | <= 0.1 | W |
-| drift (ppm of span / C, -40 to 125 C) | DRIFT_TT | | | | <= 50 (stretch) | W |
-| release quarter: 4 mm spread (% FS); lock (ns) | AL_SPREAD; AL_LOCK | | | | <= 0.2; <= 1000 | A |
+| 100 uA DC into DRV: 4 mm shift (% FS) | **6.88** | | | | <= 0.1 | W |
+| drift (ppm of span / C, -40 to 125 C) | about 550 (1 mm reading; the 4 mm run at 125 C was still running) | | | | <= 50 (stretch) | W |
+| release quarter: 4 mm spread (% FS); lock (ns) | 0.085; 797 | | | | <= 0.2; <= 1000 | W |
 | OTA offset after chopping (% FS), worst of 5 samples | **0.125** | | | | <= 0.1 | O |
 | OTA DC gain (dB) | 81.6 | 82.3 | 78.8 | 82.6 | >= 60 (66 plan) | B |
 | OTA phase margin (deg) | 71.6 | 72.3 | 72.4 | 69.8 | >= 60 (65 plan) | B |

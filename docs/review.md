@@ -11,7 +11,7 @@ yet, and is listed.
 |---|---|---|---|
 | R1 | signs of the reading | readout bench: span_pct > 0 (readout_post.py stops the run on a span <= 0) and the row int1_swing (integrator 1's peak differential output over the readout runs, <= 0.6 V) at every corner | met: span 48.9% FS at tt, 41.5 to 58.0% at the other corners; integrator 1 peak 0.31 V at tt, 0.44 V worst (ss_cold) (W) |
 | R2 | the driver inverts; timing from the current | driver bench: phase_deg of i against -v_CAR (row driver_phase, <= 1 deg); the phase aligner takes P from the sign of v_R (npx_clkgen); readout's int1_swing row | met: phase 0.07 to 0.50 deg over the corners (B); readings settle after lock at every corner (W) |
-| R3 | DC in the DAC reference folds noise | npx_int1's peak-to-peak C_REF pairs; dcinject bench: 100 uA into DRV, mean of four sinc3/32 outputs, row dc_injection (<= 0.1% FS, tt). The model's V_dc term is not built (signoff/pending: model) | DC_STATUS |
+| R3 | DC in the DAC reference folds noise | npx_int1's peak-to-peak C_REF pairs; dcinject bench: 100 uA into DRV, mean of four sinc3/32 outputs, row dc_injection (<= 0.1% FS, tt). The model's V_dc term is not built (signoff/pending: model) | open, listed: 100 uA into DRV moves the 4 mm reading by 6.88% FS at tt against 0.1% (W); the current also flows through the coil into VCMC and moves its divider by about 0.2 V; not traced further yet |
 | R4 | trim LSB and tracking | C_T samples PRIP - VCMC at the zero crossing, 22 fF units (0.18% FS a step, +-2.7% FS); trim bench at every corner and over five mismatch samples (locked rows trim, trim_mismatch), before_pct_span printed; trimsearch follows the datasheet's procedure to a code, row trimsearch_code | met: residual 0.025% of span at tt, 0.055% at ss_cold (W); one step 0.19% FS as run at tt; before_pct_span printed (0.025% at tt); the sensor's C_FT moves the reading far less than the sensor model alone predicts, an open question (signoff/pending: feedthrough_small) |
 | R5 | the coil cannot give the span at 28 mV FS | sensor/gen_sensor.py prints w Re(M_eff): 28.99 ohm (none), 27.40 (4 mm), 24.01 (2 mm), 18.88 (1 mm); tests/test_sensor.py checks Greenhouse's method against tests/cases/greenhouse_hand_worked.md; FS at the pick-up set by u(no target) = 1.75, c = 1.55 (spice/npx_int1.spice); readout rows at every corner | met: the table prints as listed; readings within +-0.7 at every corner (W) |
 | R6 | driver headroom at ss_cold | driver bench at ss_cold and 1.2x: out_window_vpp (row driver_window), composite_margin_mv, hd3_rej_db (row driver_hd3), idc_ua (row driver_dc); readout's drive_step row at every corner | met at ss_cold and 1.2x: output window 0.65 V (>= 0.6), HD3 rejection 56.5 dB (>= 55), DC 2.1 uA worst (B); open: the +-20% drive step moves the 4 mm reading by 1.34% of span at ss_cold (limit 1), listed |
@@ -19,12 +19,12 @@ yet, and is listed.
 | R8 | cost of sign-off | .ci/run prints its wall time; the README records the last CI time | recorded: .ci/run prints its wall time and the machine's cores; the README gives the last local CI run's time |
 | R9 | integrator 1's OTA offset | npx_int1 chops its OTA with P; offset bench over five fixed-seed mismatch samples: offset_pct_fs (row ota_offset, <= 0.1% FS) and, beside it, unchopped_pct_fs | open, listed: 0.028 to 0.125% FS over five samples at tt, three above 0.1 (O); unchopped 0.59 to 5.2% FS, so chopping removes 96 to 98% of it; the residual is not yet traced (charge injection of the chopper switches is the first suspect since they grew to w = 6) |
 | R10 | readings near overload | trim bench prints reading_no_target (row no_target_reading, within +-0.6); readout rows | open at ff_cold, listed: the no-target reading is -0.289 at tt, -0.080 at ss_cold, -0.021 at ss_hot and -0.619 at ff_cold against +-0.6 (W): the readings go as 1/R_S, lowest at ff_cold; readings at 1 mm and 4 mm stay within +-0.7 at every corner |
-| R11 | phase of the divider after RST_N | align bench: RST_N released in each of the four quarters; rows align_spread (<= 0.2% FS) and align_lock (<= 1000 ns, two carrier periods) | AL_STATUS |
+| R11 | phase of the divider after RST_N | align bench: RST_N released in each of the four quarters; rows align_spread (<= 0.2% FS) and align_lock (<= 1000 ns, two carrier periods) | met: 4 mm readings -0.19659, -0.19672, -0.19745, -0.19739 for the four release quarters, spread 0.085% FS; lock 422 to 797 ns after release (W) |
 
 ## Second review of the plan (cases 1 to 5)
 
 Each case was read against the design as built, and run where a run could show it. (The issue names
-doc/design_review.rst; the project keeps its review table here, in docs/review.md.) Figures: signoff sim runs of 2026-12-21 named in the README (W: whole circuit; B: blocks; P: plateloss; O: offset; A: align).
+doc/design_review.rst; the project keeps its review table here, in docs/review.md.) Figures: signoff sim runs of 2026-12-21 named in the README (W: whole circuit, align included; B: blocks; P: plateloss; O: offset).
 
 | case | what it says, in short | what was done | status |
 |---|---|---|---|
