@@ -39,7 +39,8 @@ Schematic simulations (no layout yet), from `signoff sim` runs of 2026-12-21 on 
 at its rows' corners. Runs: **B** the block benches (driver, preamp, ota, comparator, bias; all four corners);
 **W** the whole-circuit benches readout, trim, drift and dcinject (readout and trim at all four corners, drift
 and dcinject at tt; trim then ran its trimmed case as a fifth transient, now folded into the raw one while the
-committed code is 0), and align at tt; **P** plateloss at all four corners; **O** offset over five mismatch samples at tt.
+committed code is 0), and align at tt; **P** plateloss at all four corners; **O** offset over five mismatch samples at tt; **C** the clean-clone CI run of commit 41027e0 (`.ci/run`), for the
+trim bench's mismatch samples, which the runs above left out.
 `make check` (CI) reruns all of them and prints signoff's table; the last CI run's wall time
 is printed by `.ci/run` (see below).
 
@@ -53,6 +54,7 @@ is printed by `.ci/run` (see below).
 | integrator 1 peak swing (V) | 0.31 | 0.44 | 0.39 | 0.39 | <= 0.6 | W |
 | no-target reading after trim (FS) | -0.289 | -0.080 | -0.021 | **-0.619** | +-0.6 | W |
 | trim residual (% of span) | 0.025 | 0.055 | 0.000 | 0.13 (readout span) | <= 1 | W |
+| trim residual, five mismatch samples at tt (% of span) | 0.14, 0.59, 0.42, **7.64**, 0.01 | | | | <= 1 | C |
 | plate loss: 1 mm shift, plate R doubled (% FS) | 0.26 | **0.46** | 0.06 | 0.05 | <= 0.4 | P |
 | 100 uA DC into DRV: 4 mm shift (% FS) | **6.88** | | | | <= 0.1 | W |
 | drift (ppm of span / C, -40 to 125 C) | about 550 (1 mm reading; the 4 mm run at 125 C was still running) | | | | <= 50 (stretch) | W |

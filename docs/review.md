@@ -12,7 +12,7 @@ yet, and is listed.
 | R1 | signs of the reading | readout bench: span_pct > 0 (readout_post.py stops the run on a span <= 0) and the row int1_swing (integrator 1's peak differential output over the readout runs, <= 0.6 V) at every corner | met: span 48.9% FS at tt, 41.5 to 58.0% at the other corners; integrator 1 peak 0.31 V at tt, 0.44 V worst (ss_cold) (W) |
 | R2 | the driver inverts; timing from the current | driver bench: phase_deg of i against -v_CAR (row driver_phase, <= 1 deg); the phase aligner takes P from the sign of v_R (npx_clkgen); readout's int1_swing row | met: phase 0.07 to 0.50 deg over the corners (B); readings settle after lock at every corner (W) |
 | R3 | DC in the DAC reference folds noise | npx_int1's peak-to-peak C_REF pairs; dcinject bench: 100 uA into DRV, mean of four sinc3/32 outputs, row dc_injection (<= 0.1% FS, tt). The model's V_dc term is not built (signoff/pending: model) | open, listed: 100 uA into DRV moves the 4 mm reading by 6.88% FS at tt against 0.1% (W); the current also flows through the coil into VCMC and moves its divider by about 0.2 V; not traced further yet |
-| R4 | trim LSB and tracking | C_T samples PRIP - VCMC at the zero crossing, 22 fF units (0.18% FS a step, +-2.7% FS); trim bench at every corner and over five mismatch samples (locked rows trim, trim_mismatch), before_pct_span printed; trimsearch follows the datasheet's procedure to a code, row trimsearch_code | met: residual 0.025% of span at tt, 0.055% at ss_cold (W); one step 0.19% FS as run at tt; before_pct_span printed (0.025% at tt); the sensor's C_FT moves the reading far less than the sensor model alone predicts, an open question (signoff/pending: feedthrough_small) |
+| R4 | trim LSB and tracking | C_T samples PRIP - VCMC at the zero crossing, 22 fF units (0.18% FS a step, +-2.7% FS); trim bench at every corner and over five mismatch samples (locked rows trim, trim_mismatch), before_pct_span printed; trimsearch follows the datasheet's procedure to a code, row trimsearch_code | met at the corners: residual 0.025% of span at tt, 0.055% at ss_cold, 0.000 at ss_hot, 0.126% at ff_cold (W, and the CI run of commit 41027e0); open over mismatch, listed: 7.64% of span at sample 4 of five (0.01 to 0.59% in the others), where C_FT moves the no-target reading by 0.033 FS on the same die; one step 0.19% FS as run at tt; before_pct_span printed (0.025% at tt); the sensor's C_FT moves the reading far less than the sensor model alone predicts, an open question (signoff/pending: feedthrough_small) |
 | R5 | the coil cannot give the span at 28 mV FS | sensor/gen_sensor.py prints w Re(M_eff): 28.99 ohm (none), 27.40 (4 mm), 24.01 (2 mm), 18.88 (1 mm); tests/test_sensor.py checks Greenhouse's method against tests/cases/greenhouse_hand_worked.md; FS at the pick-up set by u(no target) = 1.75, c = 1.55 (spice/npx_int1.spice); readout rows at every corner | met: the table prints as listed; readings within +-0.7 at every corner (W) |
 | R6 | driver headroom at ss_cold | driver bench at ss_cold and 1.2x: out_window_vpp (row driver_window), composite_margin_mv, hd3_rej_db (row driver_hd3), idc_ua (row driver_dc); readout's drive_step row at every corner | met at ss_cold and 1.2x: output window 0.65 V (>= 0.6), HD3 rejection 56.5 dB (>= 55), DC 2.1 uA worst (B); open: the +-20% drive step moves the 4 mm reading by 1.34% of span at ss_cold (limit 1), listed |
 | R7 | noise budget | preamp bench: noise_nv from .noise (row preamp_noise, <= 3.5 nV/rtHz); the model that adds kT/C and prints each term is not built (signoff/pending: model) | met for the preamp: 2.08 to 3.35 nV/rtHz (B); the model's noise sum is not built (pending: model); driver noise at the pick-up is open (case 4) |
@@ -32,4 +32,4 @@ doc/design_review.rst; the project keeps its review table here, in docs/review.m
 | 2 | the trim procedure needed the no-C_FT reading, which no real board can give | the datasheet's procedure now reads the code from a table of C_FT, measured unpowered between the coils (docs/datasheet.md, "Feedthrough trim"); trimsearch follows it (LCR step on the sensor, table read from the datasheet); the no-C_FT run is only the check, in the trim bench (its ref run against the committed code at every corner and mismatch sample); row trimsearch_code | fixed: datasheet table from C_FT measured unpowered; trimsearch follows it to code 0, equal to the committed code (code_error_lsb 0 in the CI run); the no-C_FT run stands only as the check, in the trim bench |
 | 3 | the preamp's 0.3% compression alone limits SNDR to about 69 dB, and a tone above 500 Hz hides it | the preamp row is tightened to compression <= 0.1% at 0.3 V at every corner (row preamp_compression); the model (not built) must carry the measured nonlinearity and an SNDR tone below 333 Hz: the rule stands in signoff/pending under model_sndr_tone | fixed for the preamp: compression <= 0.1% at 0.3 V at every corner, 0.021 to 0.095% (B); the model's part (measured nonlinearity, tone below 333 Hz) is not built yet: signoff/pending model_sndr_tone |
 | 4 | driver current noise is missing from the SNDR budget and can exceed it | the driver bench prints inoise_pa and pickup_noise_uv (.noise of driver and sensor, 0.1 to 50 MHz, 12 MHz first-order weighting); row driver_noise (<= 12 uV, the share the plan's table leaves) | still open, listed: driver_noise 313 to 396 uV against 12 uV at every corner (B); the driver alone cannot reach it (docs/notes/driver-pickup-noise.md) |
-| 5 | the trim mismatch row compared runs from different random dies | signoff keeps a sample's mismatch across alterparam and reset; the trim bench prints a mismatch-set operating-point voltage (integrator 1's OTA offset in reset) in each of its five runs, and row trim_same_die holds their spread at 0 over the five samples | already handled: signoff keeps a sample's mismatch across alterparam and reset; die_mark_spread_uv is 0 at tt and ss_cold (W) and row trim_same_die holds it at 0 over the five samples in CI |
+| 5 | the trim mismatch row compared runs from different random dies | signoff keeps a sample's mismatch across alterparam and reset; the trim bench prints a mismatch-set operating-point voltage (integrator 1's OTA offset in reset) in each of its five runs, and row trim_same_die holds their spread at 0 over the five samples | already handled: signoff keeps a sample's mismatch across alterparam and reset; die_mark_spread_uv is 0 at every corner and in each of the five mismatch samples (the CI run of commit 41027e0), row trim_same_die |
