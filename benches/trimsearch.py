@@ -9,7 +9,10 @@ A command bench (signoff runs it at tt with $SIGNOFF_HEADER, $SIGNOFF_NETLIST an
 3. Compare the code with the code committed in benches/trim.sp. The trim bench is the check of that code: its
    no-target reading at that code against the same bench without C_FT, at every corner and over the mismatch
    samples (the second review, case 2: the no-C_FT run is the check, not a step of the procedure).
-Prints cft_pf, code and code_error_lsb (|code - the committed code of benches/trim.sp|).
+Before these steps it reads the trim array from the circuit's netlist ($SIGNOFF_NETLIST) and prints its unit and
+the error of its binary weights, since the table counts codes in steps of that unit.
+Prints trim_unit_ff, trim_weight_error_pct, cft_pf, code and code_error_lsb (|code - the committed code of
+benches/trim.sp|).
 """
 import os
 import re
@@ -78,7 +81,27 @@ echo "cft_meas_pf = $&cpf"
     return abs(float(m.group(1)))
 
 
+def trim_array():
+    """The trim array's binary weights, read from the circuit's netlist ($SIGNOFF_NETLIST): the datasheet's table
+    counts codes in steps of its unit, so the array as built must hold 1, 2, 4 and 8 units on each side."""
+    text = open(env("SIGNOFF_NETLIST")).read()
+    caps = {}
+    for side in "pn":
+        for bit in range(4):
+            m = re.search(rf"^XT{bit}{side}\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)",
+                          text, re.M)
+            if not m:
+                raise SystemExit(f"the netlist has no trim capacitor XT{bit}{side} of npx_int1")
+            w, l = float(m.group(1)), float(m.group(2))
+            caps[bit, side] = 2.0 * (w + 0.15) * (l + 0.15)     # fF: 2 fF/um2, sides 0.15 um longer, as npx_int1 sizes them
+    worst = max(abs(caps[b, s] / caps[0, s] - 2 ** b) / 2 ** b for b in range(4) for s in "pn")
+    return caps[0, "p"], worst
+
+
 def main():
+    unit_ff, worst = trim_array()
+    print(f"trim_unit_ff = {unit_ff:.2f}")
+    print(f"trim_weight_error_pct = {100 * worst:.2f}")
     cft = measure_cft()
     table = datasheet_table()
     hits = [c for lo, hi, c in table if lo <= cft < hi]
