@@ -67,7 +67,10 @@ is printed by `.ci/run` (see below).
 | driver peak current (mA); phase (deg) | 1.00; 0.34 | 0.83; 0.50 | 0.87; 0.07 | 1.18; 0.41 | 0.8 to 1.2; <= 1 | B |
 | driver noise at the pick-up (uV) | **379** | **313** | **396** | **346** | <= 12 | B |
 
-Bold: unmet, and listed in `signoff/pending` with its reason. Whole-circuit transient: about 7 minutes for
+Bold: unmet, and listed in `signoff/pending` with its reason. The clean-clone CI run of commit 41027e0 (`.ci/run`
+with an empty HOME, 8 cores) took 84 min 41 s, of which the sign-off's spec check 5,070 s, against the
+specification's 30-minute aim; it ended SIGNOFF FAIL on two items not then listed (trim_mismatch, now in
+`signoff/pending`; trimsearch_code, whose command did not read the circuit's netlist and now does). Whole-circuit transient: about 7 minutes for
 27 us with eight runs side by side, against the issue's aim of 90 s (docs/notes/sim-speed.md).
 
 ## Two commands

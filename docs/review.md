@@ -16,7 +16,7 @@ yet, and is listed.
 | R5 | the coil cannot give the span at 28 mV FS | sensor/gen_sensor.py prints w Re(M_eff): 28.99 ohm (none), 27.40 (4 mm), 24.01 (2 mm), 18.88 (1 mm); tests/test_sensor.py checks Greenhouse's method against tests/cases/greenhouse_hand_worked.md; FS at the pick-up set by u(no target) = 1.75, c = 1.55 (spice/npx_int1.spice); readout rows at every corner | met: the table prints as listed; readings within +-0.7 at every corner (W) |
 | R6 | driver headroom at ss_cold | driver bench at ss_cold and 1.2x: out_window_vpp (row driver_window), composite_margin_mv, hd3_rej_db (row driver_hd3), idc_ua (row driver_dc); readout's drive_step row at every corner | met at ss_cold and 1.2x: output window 0.65 V (>= 0.6), HD3 rejection 56.5 dB (>= 55), DC 2.1 uA worst (B); open: the +-20% drive step moves the 4 mm reading by 1.34% of span at ss_cold (limit 1), listed |
 | R7 | noise budget | preamp bench: noise_nv from .noise (row preamp_noise, <= 3.5 nV/rtHz); the model that adds kT/C and prints each term is not built (signoff/pending: model) | met for the preamp: 2.08 to 3.35 nV/rtHz (B); the model's noise sum is not built (pending: model); driver noise at the pick-up is open (case 4) |
-| R8 | cost of sign-off | .ci/run prints its wall time; the README records the last CI time | recorded: .ci/run prints its wall time and the machine's cores; the README gives the last local CI run's time |
+| R8 | cost of sign-off | .ci/run prints its wall time; the README records the last CI time | recorded, aim missed: .ci/run prints its wall time and the machine's cores; the clean-clone CI run of commit 41027e0 took 84 min 41 s on 8 cores (README), against the 30-minute aim |
 | R9 | integrator 1's OTA offset | npx_int1 chops its OTA with P; offset bench over five fixed-seed mismatch samples: offset_pct_fs (row ota_offset, <= 0.1% FS) and, beside it, unchopped_pct_fs | open, listed: 0.028 to 0.125% FS over five samples at tt, three above 0.1 (O); unchopped 0.59 to 5.2% FS, so chopping removes 96 to 98% of it; the residual is not yet traced (charge injection of the chopper switches is the first suspect since they grew to w = 6) |
 | R10 | readings near overload | trim bench prints reading_no_target (row no_target_reading, within +-0.6); readout rows | open at ff_cold, listed: the no-target reading is -0.289 at tt, -0.080 at ss_cold, -0.021 at ss_hot and -0.619 at ff_cold against +-0.6 (W): the readings go as 1/R_S, lowest at ff_cold; readings at 1 mm and 4 mm stay within +-0.7 at every corner |
 | R11 | phase of the divider after RST_N | align bench: RST_N released in each of the four quarters; rows align_spread (<= 0.2% FS) and align_lock (<= 1000 ns, two carrier periods) | met: 4 mm readings -0.19659, -0.19672, -0.19745, -0.19739 for the four release quarters, spread 0.085% FS; lock 422 to 797 ns after release (W) |
