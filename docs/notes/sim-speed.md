@@ -27,6 +27,6 @@ analog load, takes 30,563 points in 54 us (scratch deck P1).
 - Fewer transients: the readout bench runs four (the plate-loss case has its own two-run bench at tt), the
   drift bench four (-40 and 125 C), and trimsearch none (the trim bench is its check).
 
-**State.** The sign-off runs about 80 whole-circuit transients, most of them in the trim bench (five runs at
-each of four corners and five mismatch samples). The clean-clone CI run of commit 41027e0 took 84 min 41 s on 8
+**State.** The sign-off runs about 80 whole-circuit transients, most of them in the trim bench (four transients at
+each of four corners and in five mismatch samples). The clean-clone CI run of commit 41027e0 took 84 min 41 s on 8
 cores (README), against the 30-minute aim.
