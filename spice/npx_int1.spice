@@ -83,7 +83,7 @@ Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=4
 * ---- C_CTR: samples v_R in QB, transfers in QA with sign P_n
 XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20    $ C_CTR = 2.8 pF: c = 1.35 as transferred (see the header)
 XCCn cn vgcn sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20
-Xc1 vdda vssa drv cp pb pb_b npx_sw w=4
+Xc1 vdda vssa drv cp pb pb_b npx_sw w=4        $ 2.8 pF: w as C_S's, so C_CTR tracks v_R with C_S's R_on C lag
 Xc2 vdda vssa prip cn pb pb_b npx_sw w=4
 Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=4
 Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=4
@@ -97,7 +97,7 @@ Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=4
 * A0: new sample when P = +1, sign +D: straight on g1 (pa.P.D), crossed on g2 (pa.P.!D)
 XA0p a0p vga0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ C_REF = 1.0 pF
 XA0n a0n vga0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xa01 vdda vssa drv a0p tp tp_b npx_sw w=1.5
+Xa01 vdda vssa drv a0p tp tp_b npx_sw w=1.5      $ 1 pF units: w about C_S's scaled by C, so about the same R_on C (lag) as C_S
 Xa02 vdda vssa prip a0n tp tp_b npx_sw w=1.5
 Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=1.5
 Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=1.5

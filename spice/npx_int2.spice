@@ -28,7 +28,7 @@ Xr2 vdda vssa vgn o2p rsti rsti_b npx_sw w=1
 * C_21 samples integrator 1
 X21p s21p vs21p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ C_21 = 1.0 pF
 X21n s21n vs21n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xs1 vdda vssa o1p s21p pb pb_b npx_sw w=2
+Xs1 vdda vssa o1p s21p pb pb_b npx_sw w=2        $ 1 pF from integrator 1's output near vdd/2: w = 2 settles it in a quarter at ss_cold (5.7 kohm x 1 pF)
 Xs2 vdda vssa o1n s21n pb pb_b npx_sw w=2
 Xs3 vdda vssa vs21p vcm pbe pbe_b npx_sw w=2
 Xs4 vdda vssa vs21n vcm pbe pbe_b npx_sw w=2
