@@ -70,6 +70,13 @@ def reading(b, start=N_SKIP, count=1, m=32):
     return float(np.mean(out[:count]))
 
 
+def dc_state(icoil, vcmc, vdd, injected=0.0):
+    """The run's DC state at t = 0, the transient's operating point: the coil's DC current less any current the
+    bench injects on purpose (uA), and VCMC's distance from vdd/2 (mV). A whole-circuit operating point with
+    driver and preamp together can land in a false state (0.4 mA DC in the coil, VCMC at 1.7 V)."""
+    return (float(icoil[0]) - injected) * 1e6, (float(vcmc[0]) - vdd / 2) * 1e3
+
+
 def vdd():
     v = os.environ.get("SIGNOFF_VDD")
     if v is None:
