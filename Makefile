@@ -3,11 +3,15 @@
 #   make check   the tests and `signoff run` on each configuration in signoff/ (what CI runs)
 #   make test    the Python tests alone (sensor model, sinc3 filter)
 #   make sensor  regenerates sensor/npx_sensor.spice from the coil geometry
+#   make drift   held sweep, not in CI: readings at 1 mm and 4 mm at -40 and 125 C (stretch row drift, about an hour)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# Jobs side by side: twice the cores, so that every whole-circuit job starts at once and they share the CPU
+# (each ngspice run is one thread; about 0.65 GB each). With as many jobs as cores the long jobs ran in two waves.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: sim check test sensor lock clean
+.PHONY: sim check test sensor drift lock clean
 
 sim:
 	signoff sim signoff/nowprox.toml readout --corner tt
@@ -18,6 +22,9 @@ test:
 sensor:
 	$(PYTHON) sensor/gen_sensor.py
 
+drift:
+	signoff sim held/nowprox-held.toml drift --corner tt
+
 lock:
 	signoff lock
 
@@ -25,7 +32,7 @@ check: test
 	$(PYTHON) sensor/gen_sensor.py --check
 	$(PYTHON) benches/clk8.py --check
 	$(PYTHON) docs/trimtable.py --check
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c; done
 	@echo "== signoff/pending (open items, printed whole)"; cat signoff/pending
 
 clean:
