@@ -1,5 +1,6 @@
 * npx_clkgen: quarter counter, phase aligner logic, non-overlapping phases, polarity and strobes.
-* Kit standard cells (sky130_fd_sc_hd) in SPICE, on vdda/vssa.
+* Kit standard cells (sky130_fd_sc_hd) in SPICE, on vdda/vssa, for the gates; the flip-flops are npx_dffr, which take
+* their clocks from one shared clock driver here (the kit's flip-flop makes its own inside: docs/notes/sim-speed.md).
 *
 * Timing (architecture, "Timing"): CLK8 rising edge k falls at t = k T/4, k = 0 at the current's rising zero
 * crossing. q = k mod 4 counts quarters. QA = quarters after a current peak (q odd), QB = after a zero
@@ -30,24 +31,37 @@
 .subckt npx_clkgen vdda vssa clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4
 + gd gdn cmpclk aclk rsti bs
 
-* ---- input buffering: CLK8 arrives through 50 ohm with finite edges; one buffer sharpens it for the flops
-Xbclk clk8 vssa vssa vdda vdda ck sky130_fd_sc_hd__buf_2
+* ---- clock driver: CLK8 arrives through 50 ohm with finite edges; two inverters sharpen it. Every flop takes
+* ck, ckn (ck inverted one stage earlier: it leads ck) and ckd (ck inverted once more: it lags ck); the flop
+* clocked on CLK8's falling edge (pr) takes ckn, ck and cknd. npx_dffr says why each flop needs the three.
+* Nine flops, four transmission-gate gates each on ck and ckn: the first two stages are 3x the kit's inv_1.
+XIk1n ckn clk8 vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=2.88 ps=2.88
+XIk1p ckn clk8 vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XIk2n ck ckn vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=2.88 ps=2.88
+XIk2p ck ckn vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XIk3n ckd ck vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIk3p ckd ck vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XIk4n cknd ckn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIk4p cknd ckn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* reset nets inverted once, for the flops' r inputs (rst_n for the synchroniser, rs for the rest)
+Xir0 rst_n vssa vssa vdda vdda r0 sky130_fd_sc_hd__inv_1
+Xirs rs vssa vssa vdda vdda rsr sky130_fd_sc_hd__inv_1
 
 * Hold: each flop-to-flop path is a clock-to-Q (0.35 ns at tt) plus a gate, against a hold time below 0.1 ns:
 * no delay gates are needed. (Counts lost now and then in ngspice came from time steps across a clock edge and
 * the trapezoidal rule's ringing, not from the circuit: docs/notes/clkgen-hold-margin.md.)
 * ---- reset synchroniser: two flops, so that RST_N may be released in any quarter
 Xtie vssa vssa vdda vdda one zero sky130_fd_sc_hd__conb_1
-Xr1 ck one rst_n vssa vssa vdda vdda r1 sky130_fd_sc_hd__dfrtp_1
-Xr2 ck r1 rst_n vssa vssa vdda vdda rs sky130_fd_sc_hd__dfrtp_1
+Xr1 one r1 rst_n r0 ck ckn ckd vssa vdda npx_dffr
+Xr2 r1 rs rst_n r0 ck ckn ckd vssa vdda npx_dffr
 
 * ---- aligner: s1 = sign at the previous mid-quarter, v1 = s1 holds a real sample
-Xs1 ck sgn rs vssa vssa vdda vdda s1 sky130_fd_sc_hd__dfrtp_1
-Xv1 ck one rs vssa vssa vdda vdda v1 sky130_fd_sc_hd__dfrtp_1
+Xs1 sgn s1 rs rsr ck ckn ckd vssa vdda npx_dffr
+Xv1 one v1 rs rsr ck ckn ckd vssa vdda npx_dffr
 Xs1n s1 vssa vssa vdda vdda s1n sky130_fd_sc_hd__inv_1
 Xfnd v1 s1n sgn vssa vssa vdda vdda found sky130_fd_sc_hd__and3_1
 Xlkor lock found vssa vssa vdda vdda lockd sky130_fd_sc_hd__or2_1
-Xlock ck lockd rs vssa vssa vdda vdda lock sky130_fd_sc_hd__dfrtp_1
+Xlock lockd lock rs rsr ck ckn ckd vssa vdda npx_dffr
 
 * ---- quarter counter: cleared by RST_N, counts from its release (the phases run, unaligned, while the
 * integrators are held in reset); the aligner loads q = 1 once, at the edge where it finds k = 1.
@@ -57,8 +71,8 @@ Xld found lockb vssa vssa vdda vdda loadb sky130_fd_sc_hd__nand2_1
 Xq0n loadb q0 vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
 Xq1x q1 q0 vssa vssa vdda vdda q1x sky130_fd_sc_hd__xor2_1
 Xq1a loadb q1x vssa vssa vdda vdda q1d sky130_fd_sc_hd__and2_1
-Xq0 ck q0d rs vssa vssa vdda vdda q0 sky130_fd_sc_hd__dfrtp_1
-Xq1 ck q1d rs vssa vssa vdda vdda q1 sky130_fd_sc_hd__dfrtp_1
+Xq0 q0d q0 rs rsr ck ckn ckd vssa vdda npx_dffr
+Xq1 q1d q1 rs rsr ck ckn ckd vssa vdda npx_dffr
 
 * ---- quarter flags: xa in QA (q odd), xb in QB
 Xq0i q0 vssa vssa vdda vdda xb sky130_fd_sc_hd__inv_1
@@ -108,10 +122,9 @@ Xbe xb pb vssa vssa vdda vdda pbe sky130_fd_sc_hd__and2_1
 Xppb q1 vssa vssa vdda vdda ppb sky130_fd_sc_hd__inv_2
 Xppbn ppb vssa vssa vdda vdda ppbn sky130_fd_sc_hd__inv_2
 Xpax q1d q0d vssa vssa vdda vdda ppad sky130_fd_sc_hd__xor2_1
-Xppa ck ppad rs vssa vssa vdda vdda ppa sky130_fd_sc_hd__dfrtp_1
+Xppa ppad ppa rs rsr ck ckn ckd vssa vdda npx_dffr
 Xppan ppa vssa vssa vdda vdda ppan sky130_fd_sc_hd__inv_2
-Xckn ck vssa vssa vdda vdda ckn sky130_fd_sc_hd__inv_1
-Xpr ckn ppa rs vssa vssa vdda vdda pr sky130_fd_sc_hd__dfrtp_1
+Xpr ppa pr rs rsr ckn ck cknd vssa vdda npx_dffr
 Xpri pr vssa vssa vdda vdda prn sky130_fd_sc_hd__inv_1
 
 * ---- gated phases

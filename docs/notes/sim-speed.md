@@ -1,32 +1,44 @@
-# A whole-circuit transient takes about 7 minutes, not 90 s
+# A whole-circuit transient takes about 16 minutes here, not 90 s
 
-**Seen.** One 27 us transient of npx_afe with the sensor (about 1,000 transistors, of which about 350 in the
-kit's standard cells) takes 6 to 8 minutes on this machine at tt (ngspice 45, one thread, KLU) with eight
-such runs side by side, against the issue's aim of about 90 s. ngspice's own counts for one run (scratch
-deck "ref" of 2026-12-21: no target, tt, CLK8 from benches/clk8.inc): 18,130 accepted time points and
-114,211 Newton iterations in 27 us, 408 s.
+**Seen.** One 27 us transient of npx_afe with the sensor at tt took 980 s (4 mm) and 972 s (1 mm) on this
+machine with seven other runs beside it (scratch decks REF4 and REF1 of 2026-12-21: 115,214 Newton iterations,
+18,429 accepted time points each), and an 8 us run alone took 275 s (6.3 ms a Newton iteration, 78% of it in
+loading the devices). The sign-off makes about 60 such transients (readout 5 at each corner, trim 4 to 5 at each
+corner and in each of five mismatch samples, dcinject 2 of 51 us, align 4 of 3.8 us): about 16 CPU-hours at this
+speed, against the issue's 60-minute aim on 8 cores (8 CPU-hours) and the landing's 120 minutes.
 
-**Cause.** Each iteration evaluates every BSIM4 device (about 3 us a device). The time points cluster at the
-CLK8 edges and at the phases' delayed edges (20 to 30 points an edge, where the flops, the phases and 100
-switches move together), and the step must grow back by doubling after each one. npx_clkgen alone, with no
-analog load, takes 30,563 points in 54 us (scratch deck P1).
+**Cause.** The time points follow the clock: in a 125 ns quarter about 86 points (scratch deck E0, 3 us at tt):
+29 in the 5 ns after each rising CLK8 edge, 19 after each falling one, about 15 in the 20 ns after them while the
+phases, switches and OTAs settle, and the rest at the 5 ns step ceiling. Each point takes about 5.7 Newton
+iterations, each evaluating all of the devices (about 1,000 MOS). npx_clkgen alone makes as many time points as
+the whole circuit (scratch deck K: 1,729 accepted points in 3 us against 2,054) and a third of the load time.
 
-**What was tried.**
-- Kit delay gates (28 of them) in the phase generator: replaced by four RC sections; the generator alone went
-  from 7.7 s to 3.0 s of transient per microsecond.
-- The aligner's comparator strobed every quarter: now only until lock (a third fewer time points).
-- A step ceiling of 20 ns or 40 ns: the number of Newton iterations stayed within 3% (scratch decks G, H, K:
-  26,000 iterations for 6 us each); the ceiling stays at 5 ns, which also keeps the trapezoidal rule's phase
-  error on the coils' 2 MHz below 0.03%.
-- trtol = 20: fewer points, and flops resolving the wrong way; not used.
-- A smooth CLK8 with no breakpoints: 2.4 times fewer points in npx_clkgen alone, and in the whole circuit a
-  flop's latches landed on their metastable point within 2 us (clkgen-hold-margin.md); not used.
-- Gear integration: 40% more iterations, and slips; not used.
-- The delay gates that had been added for hold margin (twelve cells) are gone: the slips they were meant to
-  stop were time steps across clock edges (clkgen-hold-margin.md).
-- Fewer transients: the readout bench runs four (the plate-loss case has its own two-run bench at tt), the
-  drift bench four (-40 and 125 C), and trimsearch none (the trim bench is its check).
+**Tried, with the readings of full 27 us runs at tt against today's (-0.19659 at 4 mm, 0.29272 at 1 mm):**
+- Looser tolerances. reltol 2e-3: 9,913 iterations instead of 12,787 in 3 us, but readings -0.20197 and 0.28528
+  (moved 0.0054 and 0.0074 FS). chgtol 1e-13 with reltol 2e-3 (abstol 1e-10 and vntol 1e-5 changed nothing):
+  1.6 times faster (587 s), readings -0.20166 and 0.28339 (0.0051 and 0.0093 FS). The issue allows a relaxed
+  tolerance only within 0.0005 FS of today's readings: not used.
+- A higher step ceiling. 10 ns: 3.5% fewer iterations, readings -0.19720 and 0.29437 (0.0006, 0.0017 FS);
+  20 ns: 4.5% fewer, -0.19470 and 0.29547 (0.0019, 0.0028). Not used. (4.9 ns gave -0.19659, the same reading to
+  five places: the bitstream is not chaotic under a harmless change, so the shifts above are real errors.)
+- Device bypass (.option bypass=1): the operating point lands in a false state, 0.53 A from the supply with gmin
+  stepping, 2.4 mA and VCMC at 1.45 V without it. Not used.
+- The phase logic as XSPICE gates and bridges (scratch stand-in, speed only): 20,211 iterations and 4,839 points
+  in 3 us against 12,787 and 2,054, since every digital event becomes a breakpoint. Not used.
+- Flip-flops with shared clocks: npx_dffr (20 transistors, clocks from one driver in npx_clkgen) in place of the
+  kit's dfrtp_1 (28 transistors, two clock inverters inside each, switching at every CLK8 edge): npx_clkgen alone
+  8,601 iterations and 19.7 s of load against 9,243 and 24.5 s (scratch decks L3 and K); the whole circuit 11,506
+  iterations and 88 s against 12,787 and 109 s in 3 us (scratch decks LW and KW). Used. The same flops on
+  non-overlapping two-phase clocks made from CLK8 cost more than the kit's (9,812 iterations): not used. npx_clkgen
+  with npx_dffr gives the same edges as with the kit's flops at all four corners (clkgen alone, 3 us, every edge
+  of pa, pb, pae, pbe, pr, tp, tn, g1, g3, cmpclk, rsti and aclk, shifts under 0.75 ns; scratch decks KK and P).
+- The loop comparator strobed at the start of QB, with the rising edge's other events, instead of at mid-QB:
+  11,647 iterations in 3 us against 11,642 (scratch decks CW and PW): no gain, not used.
+- Fewer transients: plate loss folded into the readout runs (one run a corner instead of a bench of two); the
+  aligner's four release quarters shown by the phase state after lock in 3.8 us runs instead of four 27.5 us
+  readings; drift over temperature (four runs, a stretch row out of reach by analysis) made a held make target.
+- Packing: signoff runs twice as many jobs as cores, so that the long jobs (4 to 5 transients each, fourteen of
+  them) start together and share the CPU instead of running in two waves.
 
-**State.** The sign-off runs about 80 whole-circuit transients, most of them in the trim bench (four transients at
-each of four corners and in five mismatch samples). The clean-clone CI run of commit 41027e0 took 84 min 41 s on 8
-cores (README), against the 30-minute aim.
+**State.** See the README for the last CI run's wall time and ngspice CPU time. The 60-minute aim stays open in
+signoff/pending (ci_time) with these records.
