@@ -23,5 +23,5 @@ with the 10 nF 8.0 ohm (the capacitor's), the buffer's own 468 / 860 / 633 / 336
 with the 10 nF (current injection at the pin, in the bench) 53.7 / 53.0 / 61.6 / 53.4 deg at the worst of
 -250, 0, +250 uA, crossover 39 / 24 / 30 / 53 kHz idle; with the coil's 1 mA at 2 MHz and 20 pF switched at
 8 MHz 0.1 V away, the mean stays within 0.43 / 0.15 / 0.63 / 0.34 mV (16 mV pp ripple, the 10 nF's).
-Supply: bias core 31.5 uA at tt (21 to 34 uA), buffer 40.6 uA at tt (35 to 47 uA). Start-up from 1 ns,
+Supply: bias core 31.5 uA at tt (21.3 to 34.0 uA over corners), buffer 40.6 uA at tt (21.6 to 46.5 uA). Start-up from 1 ns,
 10 us and 100 us ramps: the bias current and VCMC (within 0.6 mV) as before at every corner.
