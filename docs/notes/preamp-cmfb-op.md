@@ -22,3 +22,6 @@ Result (benches/preamp.sp, real npx_bias): cm_op_err_mv 0.7 (tt), 3.1 (ss_cold),
 (ff_cold); cm_settle_err_mv the same (with the 8 mV 2 MHz ripple on vcm). CMFB phase margin 61 to 84
 deg. A first version (65 kohm degeneration, short devices) left 4.5 mV at ff_cold from the slow
 loop's finite gain; a second (19 kohm) cut its phase margin to 36 deg: long devices did it.
+
+**Superseded.** The SC CMFB is back as the main loop (first review, C3), with its operating point defined
+in reset: docs/notes/preamp-sc-cmfb.md.

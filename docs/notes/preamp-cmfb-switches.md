@@ -11,4 +11,4 @@ charged to vcm - vbref in phi_a.
 **Fix.** All CMFB switches are LVT transmission gates (nfet 1/0.15, pfet 2/0.35). Output CM now
 within 4 mV of vcm at every corner.
 
-**Superseded.** The SC CMFB is gone (docs/notes/preamp-cmfb-op.md): no switches remain.
+**Superseded.** The SC CMFB went (docs/notes/preamp-cmfb-op.md) and came back (docs/notes/preamp-sc-cmfb.md) with the same LVT transmission gates.

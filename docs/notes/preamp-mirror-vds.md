@@ -15,3 +15,5 @@ cancels: sinks 76 uA (tt), 63 to 98 uA over corners; output CM within 4 mV of vc
 
 **Since.** The vbref replica went with the SC CMFB (docs/notes/preamp-cmfb-op.md); the cascoded
 reference fingers stay, and the continuous-time CMFB absorbs the residual sink error.
+**Again.** With the SC CMFB back, vbref comes from a replica at 1/24 of a side (5 : 4 : 1 half fingers) that
+hangs on the main tail node (docs/notes/preamp-sc-cmfb.md).

@@ -14,3 +14,7 @@ the cell alone settles its output CM within 1 us from the simulator's operating 
 
 **Superseded.** The bench has no servo any more: the continuous-time CMFB defines the operating
 point (docs/notes/preamp-cmfb-op.md); the 1 pF on ib stays.
+**Again.** With the SC CMFB back, the bench's small-signal runs stand in for the refresh with a VCVS and
+1 kH inductors into cmc; the transients, with the inductors left in behind 1e15 ohm, stopped in their
+first picoseconds (timestep too small) depending on which analyses had run before: the bench now uses the
+SC CMFB's averaged model (a VCVS and 500 kohm, no inductor), and removes it for the transients.
