@@ -55,3 +55,8 @@ The CMFB loop's phase margin is read in AC with the refresh's averaged model (be
 static; the kicks are the same loop with switching (15 to 16 mV kicks; a two-pole loop of 45 deg would
 ring by about 23%). The slower settling of the second kick at ff_cold is the refresh taking back the part of
 the kick that C_S carried away (1/5 a cycle).
+
+**Whole circuit** (the same scratch run, tt, 2026-12-21): the preamp's outputs start at VCMC - 0.15 mV
+(held by the reset); rsti falls at 1.13 us; the output CM then stays within 6.3 mV of VCMC at every instant
+(the 2 MHz ripple of VCMC, which the CMFB follows in part) and its mean over 2.5 to 3.0, 3.0 to 3.5 and
+3.5 to 4.0 us is +0.15, +0.71 and +1.05 mV: settled before the first reading window.

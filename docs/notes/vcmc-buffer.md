@@ -25,3 +25,9 @@ with the 10 nF (current injection at the pin, in the bench) 53.7 / 53.0 / 61.6 /
 8 MHz 0.1 V away, the mean stays within 0.43 / 0.15 / 0.63 / 0.34 mV (16 mV pp ripple, the 10 nF's).
 Supply: bias core 31.5 uA at tt (21.3 to 34.0 uA over corners), buffer 40.6 uA at tt (21.6 to 46.5 uA). Start-up from 1 ns,
 10 us and 100 us ramps: the bias current and VCMC (within 0.6 mV) as before at every corner.
+
+**Whole circuit** (scratch copy of npx_afe with the preamp's rsti wired, benches/frontend.inc with a 0 V
+ammeter in series with the primary, tt, 4 us from the plain operating point, 2026-12-21): at t = 0 VCMC =
+0.90034 V (vdda/2 + 0.34 mV) and the coil's DC current is -0.51 uA; from 3 to 4 us VCMC averages 0.90139 V
+(+1.4 mV, falling back from +6 mV once the switching starts: the loop's 40 kHz crossover) and the coil's
+mean current is -6.0 uA.
