@@ -31,3 +31,8 @@ ammeter in series with the primary, tt, 4 us from the plain operating point, 202
 0.90034 V (vdda/2 + 0.34 mV) and the coil's DC current is -0.51 uA; from 3 to 4 us VCMC averages 0.90139 V
 (+1.4 mV, falling back from +6 mV once the switching starts: the loop's 40 kHz crossover) and the coil's
 mean current is -6.0 uA.
+
+**DC injection** (benches/dcinject.sp's two transients, 51 us, on the same scratch front end, tt,
+2026-12-21; readings by benches/dcinject_post.py): 4 mm reading -0.19928 with no DC and -0.19875 with
+100 uA pushed into DRV (97.5 uA through the coil into VCMC): a shift of 0.053% FS against the 0.1% row
+(6.88% with the divider). VCMC averaged 0.90047 V and 0.90129 V from 20 to 51 us.
