@@ -7,9 +7,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# Jobs side by side: twice the cores, so that every whole-circuit job starts at once and they share the CPU
-# (each ngspice run is one thread; about 0.65 GB each). With as many jobs as cores the long jobs ran in two waves.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Jobs side by side: four times the cores, so that every job starts at once and they share the CPU (each ngspice
+# run is one thread; a whole-circuit run takes about 0.65 GB, some twenty of them about 13 GB). With as many jobs
+# as cores the fourteen long whole-circuit jobs ran in two waves.
+JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 
 .PHONY: sim check test sensor drift lock clean
 

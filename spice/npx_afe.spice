@@ -7,7 +7,7 @@
 .subckt npx_afe vdda vssa car clk8 rst_n trim4 trim3 trim2 trim1 trim0 pup pun prip vcmc bs drv
 Xbias vdda vssa ib_drv ib_pre ib_ota1 ib_ota2 vcmc npx_bias
 Xdrv vdda vssa car ib_drv drv prip vcmc npx_driver
-Xpre vdda vssa pup pun prep pren vcmc ib_pre pa pb npx_preamp
+Xpre vdda vssa pup pun prep pren vcmc ib_pre pa pb rsti npx_preamp
 Xcg vdda vssa clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 gd gdn cmpclk aclk
 + rsti bs npx_clkgen
 Xi1 vdda vssa prep pren drv prip vcmc trim4 trim3 trim2 trim1 trim0 pa pae pb pbe pr prn tp tpe tn tne

@@ -37,7 +37,7 @@ the whole circuit (scratch deck K: 1,729 accepted points in 3 us against 2,054) 
 - Fewer transients: plate loss folded into the readout runs (one run a corner instead of a bench of two); the
   aligner's four release quarters shown by the phase state after lock in 3.8 us runs instead of four 27.5 us
   readings; drift over temperature (four runs, a stretch row out of reach by analysis) made a held make target.
-- Packing: signoff runs twice as many jobs as cores, so that the long jobs (4 to 5 transients each, fourteen of
+- Packing: signoff runs four times as many jobs as cores, so that the long jobs (4 to 5 transients each, fourteen of
   them) start together and share the CPU instead of running in two waves.
 
 **State.** See the README for the last CI run's wall time and ngspice CPU time. The 60-minute aim stays open in
