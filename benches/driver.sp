@@ -22,8 +22,13 @@
 *   the negative peak of the output current each stay within 1 % of their value at vdd/2.
 * composite_margin_mv: min over one 1.2x period of V_DS - V_DSAT (BSIM's vdsat) of the four composite devices.
 * xloop: drv and prip held at vdd/2, a DC current drawn from X sets the class-AB state (0, +-0.5 and +-1.0 times
-*   the replica's share of the 1.2x peak, i_peak12/20), AC injected by the cell's 0 V hook vlg in series with
-*   the error amp's gate; T = -v(x)/v(xs).
+*   the replica's share of the 1.2x peak, i_peak12/20). No source inside the cell: the loop is cut at node gp,
+*   the error amp's only output, and measured by two injections from the bench, each with the loop closed:
+*   (1) AC at xref, the amp's reference input, through 1 uF (switched in for this run only: cinj, else 1 aF),
+*       gives A = v(x)/v(gp), the path gp -> gn -> replicas -> dummy load -> X with its real loads;
+*   (2) AC current into X (Iinj) gives B = v(gp)/v(x), the path X -> error amp -> gp with gp's real load.
+*   T = -A B is the loop gain broken at the amp's X gate (the in-cell series probe's definition); the margin
+*   is 180 deg - |arg T| at |T| = 1, arg wrapped to +-180 deg (docs/notes/driver-loop-probe.md).
 * inoise_pa: coil-current noise density at 2 MHz (a 1 ohm transresistance copy of i(vpr)); pickup_noise_uv:
 *   rms noise across pup-pun from 0.1 to 50 MHz, weighted by a first-order 12 MHz low pass (the preamp's band).
 .include ../sensor/npx_sensor.spice
@@ -68,11 +73,14 @@ vf fl 0 pwl(0 {vdd/2-0.4}
 Rfd fl drv {rforce}
 Rfp fl prip {rforce}
 * loop-gain test: drv and prip held at vdd/2 (absorbs the DC output current), a DC current ixo drawn from X
-* sets the class-AB state, and the cell's 0 V hook vlg in series with the error amp's input injects the AC
+* sets the class-AB state; vinj drives xref through Cinj, Iinj's AC drives X (two runs per state)
 vhold hl 0 {vdd/2}
 Rhd hl drv {rhold}
 Rhp hl prip {rhold}
-Iinj xdut.x 0 {ixo}
+Iinj xdut.x 0 dc {ixo} ac 0
+.param cinj=1e-18
+vinj ninj 0 dc 0 ac 0
+Cinj ninj xdut.xref {cinj}
 .control
 let w = 2*pi*2e6
 option klu
@@ -218,6 +226,7 @@ echo "win_high_v = $&win_high_v"
 alterparam rforce=1G
 alterparam rhold=1m
 alterparam drive=1.0
+alterparam cinj=1u
 alter @vcar[acmag] = 0
 set pmmin = 360
 set t2min = 1000
@@ -225,17 +234,24 @@ set fcmax = 0
 foreach ixv $ixs0 $ixs1 $ixs2 $ixs3 $ixs4
   alterparam ixo = $ixv
   reset
-  alter @v.xdut.vlg[acmag] = 1
   alter @vcar[acmag] = 0
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
   op
   ac dec 20 1e5 3e9
-  let t = -v(xdut.x)/v(xdut.xs)
+  let a1 = v(xdut.x)/v(xdut.gp)
+  set pinj = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 1e5 3e9
+  let t = -(v(xdut.gp)/v(xdut.x))*{$pinj}.a1
   let tmag = db(t)
   let tph = 180/pi*cph(t)
   meas ac xl_fc when tmag=0
   meas ac xl_ph find tph at=xl_fc
   meas ac xl_t2 find tmag at=2e6
-  let pmk = 180 + xl_ph
+  let phw = xl_ph - 360*floor((xl_ph + 180)/360)
+  let pmk = 180 - abs(phw)
   if pmk < $pmmin
     set pmmin = "$&pmk"
   end
@@ -253,7 +269,8 @@ echo "xloop_fc_max_hz = $fcmax"
 alterparam rhold=1G
 alterparam rcoil=1m
 alterparam ixo=0
-alter @v.xdut.vlg[acmag] = 0
+alterparam cinj=1e-18
+alter @iinj[acmag] = 0
 alter @vcar[acmag] = 1
 option sparse
 reset

@@ -137,13 +137,16 @@ vcr1 cr1 0 dc 0 ac 1
 XCR1 cr1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 vcr2 cr2 0 dc 0 ac 1
 XCR2 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* starting values for the operating point (see the .control section)
+.nodeset v(xpre.sa)={vdd/2} v(xpre.sb)={vdd/2} v(prep)={vdd/2} v(pren)={vdd/2} v(vcmc)={vdd/2} v(drv)={vdd/2} v(prip)={vdd/2}
 .control
 set filetype=binary
-* The operating point of driver and preamp together fails gmin and source stepping here, and the default
-* transient op (10 us) ends in a false state (0.4 mA DC in the coil, VCMC at 1.7 V) that decays over tens of
-* microseconds (VCMC's 10 nF): every operating point here is a transient op of 500 us (no gmin or source
-* stepping), which ends in the settled DC state; the post script checks the coil's DC current and VCMC.
-optran 0 0 1 100n 500u 0
+* The operating point of driver and preamp together fails gmin and source stepping without help, and the
+* transient op that follows ends in a false state (0.4 mA DC in the coil, VCMC at 1.7 V; at ss_cold the preamp
+* in a state of a few uA): the nodesets above (the preamp's summing nodes, whose only DC path is the pseudo-
+* resistors, and the coil's nodes) let gmin stepping converge. A transient op of 500 us stays as the last
+* resort; the post script checks the coil's DC current, VCMC and the path's gain in every run.
+optran 1 1 1 100n 500u 0
 * ---------- operating point: the coil's DC current and VCMC (a false DC state shows here) ----------
 op
 let coil_dc_ua = 1e6*i(vpr)
@@ -159,11 +162,15 @@ let vr_mv = 1e3*car_amp*abs(v(drv) - v(prip))
 let rs_ohm = abs(v(drv) - v(prip))/abs(i(vpr))
 let cr1_ff = 1e15*abs(i(vcr1))/(2*pi*2e6)
 let cr2_ff = 1e15*abs(i(vcr2))/(2*pi*2e6)
+let gain_path = abs(v(no))/abs(v(pup) - v(pun))
+let h_no = abs(v(no))
 echo "i0_ma = $&i0_ma"
 echo "vr_mv = $&vr_mv"
 echo "rs_ohm = $&rs_ohm"
 echo "cref10_ff = $&cr1_ff"
 echo "cref40_ff = $&cr2_ff"
+echo "gain_path = $&gain_path"
+echo "h_no_2mhz = $&h_no"
 * ---------- 1: pick-up path at f_k = 2, 6, ... MHz up to 2.002 GHz ----------
 noise v(no) vcar lin 501 2e6 2002e6 1
 setplot previous

@@ -71,7 +71,7 @@ def block(top):
         return "sensor"
     if top == "rcar":
         return "carrier"
-    if re.fullmatch(r"xsw\d", top):
+    if re.fullmatch(r"xsw\d|rsw\d", top):
         return "switches"
     return "other:" + top
 
@@ -101,6 +101,11 @@ idc, vcmc, vdd = figure("coil_dc_ua"), figure("vcmc_v"), figure("vdd_v")
 if abs(idc) > 20 or abs(vcmc - vdd / 2) > 0.05:
     raise SystemExit(f"noise: false operating point: {idc:.1f} uA DC in the coil, VCMC {vcmc:.3f} V")
 
+# ---- the pick-up path is alive (preamp gain), and the noise runs linearise the same operating point ----
+gain = figure("gain_path")
+if not 6 < gain < 10:
+    raise SystemExit(f"noise: pick-up path gain {gain:.3f} at 2 MHz: the preamp is not in its operating point")
+
 # ---- capacitors: sizes from npx_int1, capacitance per (w + dw)(l + dw) from the two reference MIMs ----
 c10, c40 = figure("cref10_ff") * 1e-15, figure("cref40_ff") * 1e-15
 ca = ((math.sqrt(c40) - math.sqrt(c10)) / 30.0) ** 2
@@ -128,6 +133,9 @@ fs = 2 * C_REF * vr / C_S
 pk = load_raw(os.path.join(rundir, "noise_pick.raw"))
 f = pk["frequency"]
 s_tot = pk["onoise_spectrum"] ** 2
+h0 = pk["onoise_spectrum"][0] / pk["inoise_spectrum"][0]     # |v(no) / v(vcar)| at 2 MHz in the noise run
+if abs(h0 / figure("h_no_2mhz") - 1) > 1e-3:
+    raise SystemExit("noise: the noise run's gain at 2 MHz differs from the ac run's: another operating point")
 ipk = int(np.argmax(s_tot))
 below = np.nonzero(s_tot[ipk:] < 1e-4 * s_tot[ipk])[0]
 if len(below) == 0:

@@ -21,26 +21,36 @@
 *     corners' lag (phase spread).
 * Bias: ib (5 uA into the pin) -> XB0; every current here scales with ib, so Gm = 4 sqrt(K I0) follows a
 * constant-gm bias.  Sizes are in microns (the kit's scale=1u); ad/as/pd/ps are given per finger.
-* Test hook: vlg, a 0 V source in series with the error amp's X input (XA2's gate), for the loop-gain bench.
+* No test source inside: the X loop's gain is measured by benches/driver.sp through the error amp's other input
+* (xref), from outside the cell.
 .subckt npx_driver vdda vssa car ib drv prip vcmc
 * ---------------- bias mirrors (unit 5 uA at W/L 2/2: long L for matching and output resistance) ----------------
 XB0 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the mirrors' gate line ibf is ib through 1 Mohm into 9.8 pF (16 kHz): XB0's and npx_bias's current noise
+* reached every mirror below, and through XB2 (the one-sided error amp's tail), XB3 (gn) and XB7 (gp's sources)
+* the output gates, x20 (a third of the coil-current noise in the alias bands; docs/notes/driver-bias-noise.md)
+XRIB ib ibf vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XCIB ibf vssa sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * composite replica 10.5 uA: I0 about 140 uA at tt, i_peak centred between ss_cold and ff_cold (0.83 to 1.18 mA)
-XB1 vcc ib vssa vssa sky130_fd_pr__nfet_01v8 w=2.1 l=2 m=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XB1 vcc ibf vssa vssa sky130_fd_pr__nfet_01v8 w=2.1 l=2 m=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
 * error-amp tail 60 uA (55 uA in the pair, 5 uA from the cascode-bias diode XCB3)
-XB2 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2 tail ibf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * floating class-AB pair: 10 uA from XPB1 into gp, out of gn through XB3
-XB3 gn ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB4 pb ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB3 gn ibf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB4 pb ibf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * translinear chains at 5 uA: replicas idle at 2 x 5 uA x (W ratio), outputs at about 250 uA (tt)
-XB5 vbpc ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB6 vcp ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB7 pbw ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB5 vbpc ibf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB6 vcp ibf vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB7 pbw ibf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gp's sources: W/L 10 at L 4 (V_DSAT 0.17 V at 125 C; gp comes within 0.35 V of vdda at ss_hot), half the
 * width of the second cut: their drains were most of gp's capacitance
 XPB5 pbw pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPB1 gp pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gp's sources and the error amp's load share one gate line: filtered like ibf (1 Mohm, 9.8 pF to vdda), so
+* that XPB5's and XB7's noise does not push into gp through both at once
+XRPW pbw pbwf vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XCPW vdda pbwf sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XPB1 gp pbwf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPB2 vbnc pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB3 vcnf pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---------------- cascode gate biases (docs/notes/driver-cascode-bias.md) ----------------
@@ -103,9 +113,7 @@ XRD1 yb xref vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 XCXR xref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * error amp: native pair, one-sided: XA2 (gate X) dumps its half into vdda, XA1 (gate xref) pulls gp down
 * against a current source; X up -> XA1 less current -> gp and gn up -> replicas take current out of X
-* vlg: 0 V test hook in series with the amp's X input (a gate, so one injected voltage gives the loop gain)
-vlg x xs 0
-XA2 nd2 xs tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
+XA2 nd2 x tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
 XA1 nd1 xref tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
 * cascodes on both sides; their gate cb sits a diode's V_GS above the tail (W/L 0.5: about 0.2 V of V_DS
 * for the natives, the rest for XA1C when gp swings down at the P peak). XA2C gives XA2 the drain voltage of
@@ -115,7 +123,7 @@ XA2C vdda cb nd2 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 p
 XCB3 cb cb tail vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB4 cb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * load: 27.5 uA source (5 units of pbw at 5.5 uA), equal to XA1's share of the tail
-XL1 gp pbw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=44 l=4 m=5 ad=12.8 as=12.8 pd=88.58 ps=88.58
+XL1 gp pbwf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=44 l=4 m=5 ad=12.8 as=12.8 pd=88.58 ps=88.58
 * floating class-AB control (Monticelli): XCP/XCN between gp and gn, gates from the translinear references
 * below; 5 pF ties gn to gp (the N side tracked gp 10 % low at a few MHz with 2 pF and cost 4 deg of margin)
 XCPN gp gn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -187,7 +195,7 @@ XCDNO vcno vssa sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=20
 * P side: NMOS pair (inputs near vdda - 0.35 V), output range 0.2 V to vdda - 0.2 V; po up -> vcpo down
 XSP1 sp1 po spt vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSP2 sp2 pr spt vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPT spt ib vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSPT spt ibf vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSP3 sp1 sp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP4 sp2 sp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP5 sp3 sp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
