@@ -30,12 +30,15 @@
 *     code). A white per-cycle term of variance s^2 puts s^2 x 2 kHz / 4 MHz = s^2 / 2000 into the band
 *     (architecture, Noise: "per-sample kT/C terms / 2000"). Capacitor values: w and l from
 *     spice/npx_int1.spice, capacitance per (w + dw)(l + dw) from the two reference MIM capacitors here.
-*   OTA: each transfer ends with the summing nodes at v_x, and the capacitors that then open take
+*   OTA (an estimate by this charge model, not a sampled transient-noise run): each transfer ends with the
+*     summing nodes at v_x, and the capacitors that then open take
 *     C v_x of error charge: s^2 = var(v_x,QB) ((C_S + C_T) / C_S)^2 + var(v_x,QA) ((2 C_REF + C_CTR) / C_S)^2,
 *     var(v_x) from the OTA's own devices, its choppers and ib_ota1's mirror (the transfer switches are the
 *     transfer half of kT/C above), then / 2000.
 *   FS at the sampler = 2 C_REF R_S I0 / C_S with I0 and R_S I0 = |v_R| from the 2 MHz ac run (carrier
-*     amplitude car_amp as in benches/frontend.inc); snr_ceiling_db for a -10.5 dBFS sine.
+*     amplitude car_amp as in benches/frontend.inc; rs_ohm = |v_R| / |i| there); snr_ceiling_db for a
+*     -10.5 dBFS sine: 20 log10(FS 10^(-10.5/20) / sqrt(2) / total), total the in-band sum of every term.
+* The C_S copy above (w = l = 38.58) must follow spice/npx_int1.spice if C_S changes there.
 .include ../sensor/npx_sensor.spice
 .param car_amp=0.1
 .csparam car_amp={car_amp}
