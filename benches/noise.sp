@@ -78,6 +78,10 @@ Xco3b vdda 0 opb o1nb 0 vdda npx_sw w=6
 Xco4b vdda 0 onb o1pb 0 vdda npx_sw w=6
 XCIpb vgpb o1nb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 XCInb vgnb o1pb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* the summing nodes have no DC path through capacitors: a noiseless 1 nS across each C_I (a controlled source,
+* 1/25000 of C_I's admittance at 1 MHz) holds the OTA at its mid-scale operating point
+Gdcpb vgpb o1nb vgpb o1nb 1e-9
+Gdcnb vgnb o1pb vgnb o1pb 1e-9
 * C_S transferring: input plates shorted (Xs5), top plates to the summing nodes (Xs6, Xs7)
 XCSpb spb vgspb sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 XCSnb snb vgsnb sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
@@ -118,6 +122,8 @@ Xco3a vdda 0 opa o1na 0 vdda npx_sw w=6
 Xco4a vdda 0 ona o1pa 0 vdda npx_sw w=6
 XCIpa vgpa o1na sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 XCIna vgna o1pa sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+Gdcpa vgpa o1na vgpa o1na 1e-9
+Gdcna vgna o1pa vgna o1pa 1e-9
 * C_CTR transferring (Xc5 short, Xc6/Xc7 straight)
 XCCpa cpa vgcpa sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20
 XCCna cna vgcna sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20
@@ -158,6 +164,12 @@ let vdd_v = v(vdda)
 echo "coil_dc_ua = $&coil_dc_ua"
 echo "vcmc_v = $&vcmc_v"
 echo "vdd_v = $&vdd_v"
+let ota_b_cm_v = (v(o1pb) + v(o1nb))/2
+let ota_b_dm_mv = 1e3*(v(o1pb) - v(o1nb))
+let ota_a_dm_mv = 1e3*(v(o1pa) - v(o1na))
+echo "ota_b_cm_v = $&ota_b_cm_v"
+echo "ota_b_dm_mv = $&ota_b_dm_mv"
+echo "ota_a_dm_mv = $&ota_a_dm_mv"
 * ---------- ac at 2 MHz: I0 and v_R per volt of carrier; reference capacitors ----------
 ac lin 1 2e6 2e6
 let i0_ma = 1e3*car_amp*abs(i(vpr))

@@ -101,6 +101,11 @@ idc, vcmc, vdd = figure("coil_dc_ua"), figure("vcmc_v"), figure("vdd_v")
 if abs(idc) > 20 or abs(vcmc - vdd / 2) > 0.05:
     raise SystemExit(f"noise: false operating point: {idc:.1f} uA DC in the coil, VCMC {vcmc:.3f} V")
 
+# ---- integrator 1's OTA copies sit at mid-scale (the noiseless 1 nS across C_I) ----
+for tag in ("ota_b_dm_mv", "ota_a_dm_mv"):
+    if abs(figure(tag)) > 50:
+        raise SystemExit(f"noise: {tag} = {figure(tag):.1f} mV: the OTA copy is not at mid-scale")
+
 # ---- the pick-up path is alive (preamp gain), and the noise runs linearise the same operating point ----
 gain = figure("gain_path")
 if not 6 < gain < 10:
