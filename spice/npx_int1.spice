@@ -70,10 +70,12 @@ Xrs2 vdda vssa vgn o1p rsti rsti_b npx_sw w=1
 * ---- C_S: samples the preamp output in QA, transfers in QB with sign P_n (= prn during QB)
 XCSp sp vgsp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58    $ C_S = 3.0 pF; top plate (first pin) to the summing side
 XCSn sn vgsn sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-Xs1 vdda vssa prep sp pa pa_b npx_sw w=4        $ 3 pF tracked through 0.4 kohm (tt) to 2.9 kohm (ss_cold): lag 0.9 to 6 deg
-Xs2 vdda vssa pren sn pa pa_b npx_sw w=4
-Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=4      $ top plate to vcm; opens first (bottom-plate sampling)
-Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=4
+Xs1 vdda vssa prep sp pa pa_b npx_sw w=12       $ w = 12 (was 4): with the top-plate switch, R_on x 3 pF at ss_cold fell from about 17 ns
+*  to 6 ns, and the tracked fraction's level dependence with it (held/ideal 90.2% at 1.0x and 90.6% at 1.2x drive at
+*  w = 4, 95.19% and 95.24% at w = 12: scratch bench int1/sampling.sp, ss_cold; docs/notes/switch-level-lag.md)
+Xs2 vdda vssa pren sn pa pa_b npx_sw w=12
+Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=12     $ top plate to vcm, in series with Xs1 while tracking; opens first (bottom-plate sampling)
+Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=12
 Xs5 vdda vssa sp sn pb pb_b npx_sw w=4          $ transfer: input plates shorted
 Xs6 vdda vssa vgsp vgp tn tn_b npx_sw w=4       $ transfer straight (P_n = +1)
 Xs7 vdda vssa vgsn vgn tn tn_b npx_sw w=4
@@ -83,10 +85,10 @@ Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=4
 * ---- C_CTR: samples v_R in QB, transfers in QA with sign P_n
 XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20    $ C_CTR = 2.8 pF: c = 1.35 as transferred (see the header)
 XCCn cn vgcn sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20
-Xc1 vdda vssa drv cp pb pb_b npx_sw w=4        $ 2.8 pF: w as C_S's, so C_CTR tracks v_R with C_S's R_on C lag
-Xc2 vdda vssa prip cn pb pb_b npx_sw w=4
-Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=4
-Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=4
+Xc1 vdda vssa drv cp pb pb_b npx_sw w=12       $ 2.8 pF: w as C_S's (12), so C_CTR tracks v_R with C_S's R_on C lag
+Xc2 vdda vssa prip cn pb pb_b npx_sw w=12
+Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=12
+Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=12
 Xc5 vdda vssa cp cn pa pa_b npx_sw w=4
 Xc6 vdda vssa vgcp vgp xp xp_b npx_sw w=4
 Xc7 vdda vssa vgcn vgn xp xp_b npx_sw w=4
@@ -97,10 +99,10 @@ Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=4
 * A0: new sample when P = +1, sign +D: straight on g1 (pa.P.D), crossed on g2 (pa.P.!D)
 XA0p a0p vga0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ C_REF = 1.0 pF
 XA0n a0n vga0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xa01 vdda vssa drv a0p tp tp_b npx_sw w=1.5      $ 1 pF units: w about C_S's scaled by C, so about the same R_on C (lag) as C_S
-Xa02 vdda vssa prip a0n tp tp_b npx_sw w=1.5
-Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=1.5
-Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=1.5
+Xa01 vdda vssa drv a0p tp tp_b npx_sw w=4.5      $ 1 pF units: w = C_S's 12 scaled by C (4.5), so about the same R_on C (lag) as C_S
+Xa02 vdda vssa prip a0n tp tp_b npx_sw w=4.5
+Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=4.5
+Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=4.5
 Xa05 vdda vssa a0p a0n xp xp_b npx_sw w=1.5
 Xa06 vdda vssa vga0p vgp g1 g1_b npx_sw w=1.5
 Xa07 vdda vssa vga0n vgn g1 g1_b npx_sw w=1.5
@@ -109,10 +111,10 @@ Xa09 vdda vssa vga0n vgp g2 g2_b npx_sw w=1.5
 * B1: sampled when P = -1, used a cycle later when P = +1 with sign -D: straight on g2, crossed on g1
 XB1p b1p vgb1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XB1n b1n vgb1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xb11 vdda vssa drv b1p tn tn_b npx_sw w=1.5
-Xb12 vdda vssa prip b1n tn tn_b npx_sw w=1.5
-Xb13 vdda vssa vgb1p vcm tne tne_b npx_sw w=1.5
-Xb14 vdda vssa vgb1n vcm tne tne_b npx_sw w=1.5
+Xb11 vdda vssa drv b1p tn tn_b npx_sw w=4.5
+Xb12 vdda vssa prip b1n tn tn_b npx_sw w=4.5
+Xb13 vdda vssa vgb1p vcm tne tne_b npx_sw w=4.5
+Xb14 vdda vssa vgb1n vcm tne tne_b npx_sw w=4.5
 Xb15 vdda vssa b1p b1n xp xp_b npx_sw w=1.5
 Xb16 vdda vssa vgb1p vgp g2 g2_b npx_sw w=1.5
 Xb17 vdda vssa vgb1n vgn g2 g2_b npx_sw w=1.5
@@ -121,10 +123,10 @@ Xb19 vdda vssa vgb1n vgp g1 g1_b npx_sw w=1.5
 * A1: new sample when P = -1, sign -D: straight on g3 (pa.!P.!D), crossed on g4 (pa.!P.D)
 XA1p a1p vga1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XA1n a1n vga1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xa11 vdda vssa drv a1p tn tn_b npx_sw w=1.5
-Xa12 vdda vssa prip a1n tn tn_b npx_sw w=1.5
-Xa13 vdda vssa vga1p vcm tne tne_b npx_sw w=1.5
-Xa14 vdda vssa vga1n vcm tne tne_b npx_sw w=1.5
+Xa11 vdda vssa drv a1p tn tn_b npx_sw w=4.5
+Xa12 vdda vssa prip a1n tn tn_b npx_sw w=4.5
+Xa13 vdda vssa vga1p vcm tne tne_b npx_sw w=4.5
+Xa14 vdda vssa vga1n vcm tne tne_b npx_sw w=4.5
 Xa15 vdda vssa a1p a1n xn xn_b npx_sw w=1.5
 Xa16 vdda vssa vga1p vgp g3 g3_b npx_sw w=1.5
 Xa17 vdda vssa vga1n vgn g3 g3_b npx_sw w=1.5
@@ -133,10 +135,10 @@ Xa19 vdda vssa vga1n vgp g4 g4_b npx_sw w=1.5
 * B0: sampled when P = +1, used a cycle later when P = -1 with sign +D: straight on g4, crossed on g3
 XB0p b0p vgb0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XB0n b0n vgb0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xb01 vdda vssa drv b0p tp tp_b npx_sw w=1.5
-Xb02 vdda vssa prip b0n tp tp_b npx_sw w=1.5
-Xb03 vdda vssa vgb0p vcm tpe tpe_b npx_sw w=1.5
-Xb04 vdda vssa vgb0n vcm tpe tpe_b npx_sw w=1.5
+Xb01 vdda vssa drv b0p tp tp_b npx_sw w=4.5
+Xb02 vdda vssa prip b0n tp tp_b npx_sw w=4.5
+Xb03 vdda vssa vgb0p vcm tpe tpe_b npx_sw w=4.5
+Xb04 vdda vssa vgb0n vcm tpe tpe_b npx_sw w=4.5
 Xb05 vdda vssa b0p b0n xn xn_b npx_sw w=1.5
 Xb06 vdda vssa vgb0p vgp g4 g4_b npx_sw w=1.5
 Xb07 vdda vssa vgb0n vgn g4 g4_b npx_sw w=1.5
