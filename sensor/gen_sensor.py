@@ -10,7 +10,7 @@ the primary `layer_gap` behind it. Coil inductances and their mutual inductance 
 transfer from primary to pick-up through the plate is the mutual inductance of the pick-up and the primary's
 image. Coil resistance from (2-1); plate resistance from aluminium's skin depth over the band the image current
 spreads in (the quasi-static strip of width 6h + band, section 2.2.1). Feedthrough C_FT from the two spirals'
-overlap. Prints w Re(M_eff) for every position.
+overlap, spread along both windings (see spice_text). Prints w Re(M_eff) for every position.
 """
 import argparse
 import math
@@ -62,7 +62,9 @@ def model(g):
     M12 = gh.mutual(prim, pick, w)
     length = gh.wire_length(prim)
     R_coil = g["rho_cu"] * length / (w * t)                          # (2-1)
-    c_ft = EPS0 * g["eps_r"] * w * length / g["layer_gap"]            # overlapping traces, parallel plate
+    # Feedthrough: the two spirals' traces overlap along their whole length, so C_FT is spread along both
+    # windings, not lumped at one end. Parallel-plate estimate of the overlap (fringing left out):
+    c_ft = EPS0 * g["eps_r"] * w * length / g["layer_gap"]
     delta = math.sqrt(2 * g["rho_al"] / (om * MU0))                   # skin depth of the plate
     band = g["turns"] * (w + g["s"])                                  # width of the winding band
     perim = 4 * (g["outer"] - band)                                   # mean turn length
@@ -110,7 +112,17 @@ def spice_text(m, g):
         lines.append(f"*   {h} mm: L_p = {p['Lp']*1e9:.2f} nH, R_p = {p['Rp']*1e3:.1f} mohm, plate Q = {p['Qp']:.2f}, "
                      f"k1p = {p['k1p']:.4f}, k2p = {p['k2p']:.4f}, w Re(M_eff) = {m['omega']*p['Meff'].real:.3f} ohm")
     lines.append(f"*   none: w Re(M_eff) = {m['omega']*m['M12']:.3f} ohm")
-    lines.append(f"* C_FT (overlap of the spirals) = {m['c_ft']*1e12:.2f} pF, from prip to pup.")
+    lines += [
+        f"* C_FT (overlap of the spirals, eps_r {g['eps_r']:g}, {m['wire_length']*1e3:.0f} mm of {g['w']*1e3:g} mm trace, "
+        f"{g['layer_gap']*1e3:g} mm apart) = {m['c_ft']*1e12:.2f} pF,",
+        "*   spread along both windings: turn i of the primary lies on turn i of the pick-up, the two coils' leads",
+        "*   leave at the same corner (prip over pup, vcmc's end over pun's), and the potential along each coil",
+        "*   varies linearly from end to end. The charge that the overlap puts on the pick-up at fraction x of its",
+        "*   length reaches its two ends in shares (1 - x) and x, which gives the lumped equivalent of a uniformly",
+        "*   coupled line pair: C/3 from prip to pup and from vcmc to pun, C/6 from prip to pun and from vcmc to pup,",
+        "*   and -C/6 across each coil (a positive-definite net as a whole; an LCR meter between the two coils, each",
+        "*   shorted on itself, reads C). The coupling at the far end (prip to pun) is what moves the reading.",
+    ]
     lines += [
         "* Parameters: pos = 1, 2 or 4 (mm) or 0 (no target); cft (F) = feedthrough, 0 to remove it;",
         "*   rp_scale multiplies the plate's resistance (its in-phase loss term) alone.",
@@ -130,7 +142,12 @@ def spice_text(m, g):
         f"K12 L1 L2 {m['k12']:.6g}",
         "K1p L1 Lp {k1p}",
         "K2p L2 Lp {k2p}",
-        "Cft prip pup {max(cft, 1e-18)}",
+        "Cft1 prip pup {max(cft, 1e-18)/3}",
+        "Cft2 vcmc pun {max(cft, 1e-18)/3}",
+        "Cft3 prip pun {max(cft, 1e-18)/6}",
+        "Cft4 vcmc pup {max(cft, 1e-18)/6}",
+        "Cft5 pup pun {-max(cft, 1e-18)/6}",
+        "Cft6 prip vcmc {-max(cft, 1e-18)/6}",
         ".ends npx_sensor",
     ]
     return "\n".join(lines) + "\n"

@@ -3,6 +3,7 @@ tests/cases/greenhouse_hand_worked.md, symmetry, the generated SPICE against the
 on bad geometry."""
 import copy
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -112,3 +113,35 @@ end
     assert got[0] == pytest.approx(m["omega"] * m["M12"], rel=1e-4)
     for h in (1, 2, 4):
         assert got[h] == pytest.approx(m["omega"] * m["positions"][h]["Meff"].real, rel=1e-4)
+
+
+def test_feedthrough_spread_over_both_pickup_ends(tmp_path):
+    """The overlap's C_FT reaches both pick-up ends: an LCR meter between the coils (each shorted on itself)
+    reads the whole C_FT, and the generated net couples prip to pun (the far end) by C_FT / 6."""
+    assert shutil.which("ngspice"), "ngspice is needed for this test and is missing"
+    m = gen_sensor.model(gen_sensor.GEOMETRY)
+    text = gen_sensor.spice_text(m, gen_sensor.GEOMETRY)
+    caps = {}
+    for line in text.splitlines():
+        mm = re.match(r"^Cft\d+\s+(\w+)\s+(\w+)\s+\{(-?)max\(cft, 1e-18\)/(\d+)\}", line)
+        if mm:
+            caps[frozenset((mm.group(1), mm.group(2)))] = (-1 if mm.group(3) else 1) / int(mm.group(4))
+    assert caps[frozenset(("prip", "pun"))] == pytest.approx(1 / 6)
+    assert caps[frozenset(("prip", "pup"))] == pytest.approx(1 / 3)
+    deck = tmp_path / "cft.sp"
+    deck.write_text(f"""feedthrough check
+.include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}
+Vm a 0 dc 0 ac 1
+X1 a a b b npx_sensor pos=0
+Rg b 0 1e-3
+.control
+ac lin 1 100k 100k
+let cm = -imag(i(Vm))/(2*pi*100e3)
+echo "cmeter $&cm"
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    got = [float(l.split()[1]) for l in run.stdout.splitlines() if l.startswith("cmeter ")]
+    assert got, run.stdout + run.stderr
+    assert abs(got[0]) == pytest.approx(m["c_ft"], rel=1e-3)
