@@ -36,7 +36,7 @@ XRib  ib vbn vssa sky130_fd_pr__res_high_po w=0.35 l=40
 Xmb1  vbn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58} ps={2*5+0.58}
 * vbp: mnx copies mb1 (5 uA) into the PMOS diode mpx (0.5 uA per square: V_DSAT 0.14 to 0.19 V in the
 * copies). It biases the vbnc branch and the CMFB amplifier independently of stage 1: taken from stage 1's
-* own load gates (g3), the vbnc branch closed a loop with a zero-current state
+* own load gates (cm1), the vbnc branch closed a loop with a zero-current state
 * (docs/notes/ota-vbnc-zero-state.md).
 Xmnx  vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad={0.29*5} as={0.29*5} pd={2*5+0.58} ps={2*5+0.58}
 Xmpx  vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad={0.29*20} as={0.29*20} pd={2*20+0.58*2} ps={2*20+0.58*2}
@@ -57,8 +57,8 @@ Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64}
 Xm2c  o1b vbnc x1b vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 * Loads: L = 3 um for ro (about 300 kohm) and a low gm/ID (5.5), so that they add about 25% to the pair's
 * noise power; their area keeps their flicker noise low.
-Xm3   o1a g3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
-Xm4   o1b g3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
+Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
+Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
 * Common-mode sense: 2 x 500 kohm, above the stage's other output resistances. Ccm (200 fF each) puts a
 * zero at 1.6 MHz against the pole of 250 kohm with the loads' gate capacitance: without it this local CM
 * loop (gain about 100) peaks near 2 MHz (docs/notes/ota-stage1-cm-peaking.md).
@@ -66,8 +66,6 @@ XRcma o1a cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRcmb o1b cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XCcma o1a cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCcmb o1b cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Loop-gain probe point (0 V) of stage 1's CM loop.
-Vpcm1 cm1 g3 DC 0
 
 * ---- stage 2 ------------------------------------------------------------------------------------------
 * m5/m6: 155 to 200 uA each at VSG(m3) over the corners: gm5 of 0.7 to 1.1 mS for the second pole against
@@ -75,8 +73,8 @@ Vpcm1 cm1 g3 DC 0
 Xm5   outp o1a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=28 l=0.75 nf=4 ad={0.29*28} as={0.29*28} pd={2*28+0.58*4} ps={2*28+0.58*4}
 Xm6   outn o1b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=28 l=0.75 nf=4 ad={0.29*28} as={0.29*28} pd={2*28+0.58*4} ps={2*28+0.58*4}
 * Sinks: mb1's density (1 uA/um at V(cmfb) = V(vbn)), cascoded so that stage 2's gain is m5's gm ro.
-Xm7   x2a cmg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
-Xm8   x2b cmg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
+Xm7   x2a cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
+Xm8   x2b cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
 Xm7c  outp ib x2a vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
 Xm8c  outn ib x2b vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
 
@@ -108,6 +106,4 @@ Xmnb  cmfb da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad={0.29*2} as=
 * loop's crossover (5 to 6 MHz).
 XCfa  outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCfb  outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Loop-gain probe point (0 V) at the sinks' gates.
-Vpcmf cmfb cmg DC 0
 .ends npx_ota
