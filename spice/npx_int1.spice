@@ -70,9 +70,10 @@ Xrs2 vdda vssa vgn o1p rsti rsti_b npx_sw w=1
 * ---- C_S: samples the preamp output in QA, transfers in QB with sign P_n (= prn during QB)
 XCSp sp vgsp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58    $ C_S = 3.0 pF; top plate (first pin) to the summing side
 XCSn sn vgsn sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-Xs1 vdda vssa prep sp pa pa_b npx_sw w=12       $ w = 12 (was 4): with the top-plate switch, R_on x 3 pF at ss_cold fell from about 17 ns
-*  to 6 ns, and the tracked fraction's level dependence with it (held/ideal 90.2% at 1.0x and 90.6% at 1.2x drive at
-*  w = 4, 95.19% and 95.24% at w = 12: scratch bench int1/sampling.sp, ss_cold; docs/notes/switch-level-lag.md)
+* C_S's track path (Xs1 and Xs3 in series): w = 12, R_on x 3 pF about 6 ns at ss_cold (17 ns at w = 4). At w = 4
+* the held fraction of the preamp output rose by 0.38% from 1.0x to 1.2x drive (R_on falls as the level leaves
+* mid-rail) and moved the reading by about 0.005 FS; at w = 12 by 0.06% (docs/notes/switch-level-lag.md).
+Xs1 vdda vssa prep sp pa pa_b npx_sw w=12       $ 3 pF tracked through 0.15 kohm (tt) to 1 kohm (ss_cold) per switch
 Xs2 vdda vssa pren sn pa pa_b npx_sw w=12
 Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=12     $ top plate to vcm, in series with Xs1 while tracking; opens first (bottom-plate sampling)
 Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=12
