@@ -7,6 +7,8 @@ Nowprox feedthrough trim: no-target reading after trim against the same bench wi
 * The committed code is the one the datasheet's procedure gives for the sensor's C_FT at typical (trimsearch).
 * While that code is 0, the trimmed circuit is the raw one, parameter for parameter: its run then lasts 10 ns
 * only (for its die mark, taken as in every run) and the post script takes the raw run's reading for it.
+* benches/trim_post.py prints the error before trim (raw against ref), the residual after it (trimmed against
+* ref) and, from the same runs, the weight of one code step as run: (trimmed - raw) / code.
 .include frontend.inc
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in)
 .control

@@ -1,4 +1,4 @@
-"""trim: residual of the feedthrough after trim, the error before it, the no-target reading, one die.
+"""trim: residual of the feedthrough after trim, the error before it, one code step's weight, one die.
 
 Reads trim_<run>.txt (time, bs, pa) and the die marks that the deck printed (run.log) from the run folder. While the
 committed code is 0 the deck runs no separate trimmed transient (it would be the raw run again) and says so in
@@ -33,4 +33,10 @@ print(f"span_pct = {100 * span:.3f}")
 print(f"before_pct_span = {100 * abs(r['raw'] - r['ref']) / span:.3f}")
 print(f"before_signed_pct_fs = {100 * (r['raw'] - r['ref']):.4f}")
 print(f"residual_pct_span = {100 * abs(r['trimmed'] - r['ref']) / span:.3f}")
+code = re.search(r"^set code_committed = ([-+]?\d+)", open(os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                                                       "trim.sp")).read(), re.M)
+if code and int(code.group(1)) != 0 and not same:
+    c = int(code.group(1))
+    print(f"lsb_pct_span = {100 * abs(r['trimmed'] - r['raw']) / abs(c) / span:.4f}")
+    print(f"lsb_signed_pct_fs = {100 * (r['trimmed'] - r['raw']) / c:.5f}")
 print(f"die_mark_spread_uv = {max(marks) - min(marks):.6f}")

@@ -1,25 +1,36 @@
 #!/usr/bin/env python3
-"""trimsearch: the datasheet's feedthrough-trim procedure, as a test engineer would follow it.
+"""trimsearch: the datasheet's feedthrough-trim procedure on this circuit (review R4, C7, C12).
 
-A command bench (signoff runs it at tt with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set).
-1. Measure the sensor's primary-to-pick-up capacitance unpowered, as an LCR meter would: each coil shorted on
-   itself, 1 V at 100 kHz between the two coils, C = Im(I) / w. (The sensor model alone: the chip is off.)
-2. Read the trim code for that capacitance from the datasheet's table (docs/datasheet.md, "Feedthrough trim":
-   the script parses the table itself, so the datasheet is what is tested).
-3. Compare the code with the code committed in benches/trim.sp. The trim bench is the check of that code: its
-   no-target reading at that code against the same bench without C_FT, at every corner and over the mismatch
-   samples (the second review, case 2: the no-C_FT run is the check, not a step of the procedure).
-Before these steps it reads the trim array from the circuit's netlist ($SIGNOFF_NETLIST) and prints its unit and
-the error of its binary weights, since the table counts codes in steps of that unit.
-Prints trim_unit_ff, trim_weight_error_pct, cft_pf, code and code_error_lsb (|code - the committed code of
-benches/trim.sp|).
+A command bench (signoff runs it at tt with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set). It simulates
+the whole front end through the circuit's netlist and reads the trim code from the runs; no reading is typed in.
+1. The characterisation behind the datasheet's table (docs/datasheet.md, "Feedthrough trim"): three whole-circuit
+   runs with no target, on the sensor model at tt, each read as the mean of NOUT (2) consecutive sinc3/32 outputs (36 us of transient):
+     ref  the sensor without its feedthrough (cft = 0), code 0: the reading the trim must restore;
+     lo   the sensor's C_FT, code -15;   hi  the sensor's C_FT, code +15 (the array's two ends).
+   The array is linear in the code (binary-weighted unit capacitors), so one step is (hi - lo) / 30, the
+   reading at code 0 with C_FT is (hi + lo) / 2, and the code that restores ref is
+   t* = (ref - (hi + lo) / 2) / step, rounded: code_sim. The feedthrough's shift at code 0, divided by the
+   sensor's C_FT, gives the shift per pF that docs/trimtable.py turns into the table's rows.
+2. The procedure itself, as a test engineer follows it: measure the capacitance between the two coils
+   unpowered (each coil shorted on itself, 1 V at 100 kHz: an LCR meter on the sensor model), then read the code
+   from the datasheet's table (the script parses docs/datasheet.md, so the datasheet is what is tested): code.
+Prints ref/lo/hi readings, step_pct_fs (one code step), shift_pct_fs (C_FT's shift at code 0),
+shift_per_pf_pct_fs, t_star, code_sim, cft_pf, code, and code_error_lsb: the larger of |code_sim - committed|
+and |code - committed|, the committed code being that of benches/trim.sp.
 """
 import os
 import re
 import subprocess
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import bitstream as bsm  # noqa: E402
+
+NOUT = 2            # sinc3/32 outputs averaged per run: 36 us of transient
+T_STOP = "36u"
+ENDS = 15           # the array's end codes
 
 
 def env(name):
@@ -61,6 +72,14 @@ def committed_code():
     return int(m.group(1))
 
 
+def sensor_cft_pf():
+    m = re.search(r"^\.subckt npx_sensor .*\bcft=([0-9.eE+-]+)",
+                  open(os.path.join(ROOT, "sensor", "npx_sensor.spice")).read(), re.M)
+    if not m:
+        raise SystemExit("sensor/npx_sensor.spice states no cft")
+    return float(m.group(1)) * 1e12
+
+
 def measure_cft():
     out = ngspice(f"""LCR meter between the coils, sensor unpowered
 .include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}
@@ -81,27 +100,62 @@ echo "cft_meas_pf = $&cpf"
     return abs(float(m.group(1)))
 
 
-def trim_array():
-    """The trim array's binary weights, read from the circuit's netlist ($SIGNOFF_NETLIST): the datasheet's table
-    counts codes in steps of its unit, so the array as built must hold 1, 2, 4 and 8 units on each side."""
-    text = open(env("SIGNOFF_NETLIST")).read()
-    caps = {}
-    for side in "pn":
-        for bit in range(4):
-            m = re.search(rf"^XT{bit}{side}\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)",
-                          text, re.M)
-            if not m:
-                raise SystemExit(f"the netlist has no trim capacitor XT{bit}{side} of npx_int1")
-            w, l = float(m.group(1)), float(m.group(2))
-            caps[bit, side] = 2.0 * (w + 0.15) * (l + 0.15)     # fF: 2 fF/um2, sides 0.15 um longer, as npx_int1 sizes them
-    worst = max(abs(caps[b, s] / caps[0, s] - 2 ** b) / 2 ** b for b in range(4) for s in "pn")
-    return caps[0, "p"], worst
+def frontend():
+    """benches/frontend.inc with its relative includes made absolute (the deck runs in $SIGNOFF_DIR)."""
+    fe = open(os.path.join(HERE, "frontend.inc")).read()
+    return re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + (m.group(2) if os.path.isabs(m.group(2))
+                  else os.path.normpath(os.path.join(HERE, m.group(2)))), fe, flags=re.M)
+
+
+def readings(cft_pf):
+    header, cells = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    runs = (("ref", 0.0, 0), ("lo", cft_pf, -ENDS), ("hi", cft_pf, ENDS))
+    ctl = []
+    for run, cft, code in runs:
+        ctl += [f"alterparam pos=0", f"alterparam cft={cft:.6g}p", f"alterparam code={code}", "reset",
+                f"tran 5n {T_STOP}",
+                "meas tran icoil0 find i(l.xs.l1) at=0", "meas tran vcmc0 find v(vcmc) at=0",
+                f'echo "dc_{run}: coil {{$&icoil0}} A, vcmc {{$&vcmc0}} V at t = 0"',
+                f"wrdata trimsearch_{run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)"]
+    out = ngspice(f"""trimsearch: no-target readings at code 0 without C_FT and at both end codes with it
+.include {header}
+.include {cells}
+{frontend()}
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(vcmc) i(l.xs.l1)
+.control
+set num_threads=1
+{chr(10).join(ctl)}
+.endc
+.end
+""", "runs")
+    r = {}
+    for run, _, _ in runs:
+        t, (bs, pa, rsti, ppb) = bsm.load(os.path.join(env("SIGNOFF_DIR"), f"trimsearch_{run}.txt"))
+        b, _ = bsm.bits(t, bs, pa, rsti, vdd, ppb)
+        r[run] = bsm.reading(b, count=NOUT)
+    for line in re.findall(r"^dc_\w+: .*$", out, re.M):
+        print("# " + line)
+    return r
 
 
 def main():
-    unit_ff, worst = trim_array()
-    print(f"trim_unit_ff = {unit_ff:.2f}")
-    print(f"trim_weight_error_pct = {100 * worst:.2f}")
+    cft_model = sensor_cft_pf()
+    r = readings(cft_model)
+    step = (r["hi"] - r["lo"]) / (2 * ENDS)
+    if step == 0:
+        raise SystemExit("the trim array moved nothing")
+    mid = (r["hi"] + r["lo"]) / 2
+    t_star = (r["ref"] - mid) / step
+    code_sim = int(round(t_star))
+    print(f"reading_ref = {r['ref']:.5f}")
+    print(f"reading_lo = {r['lo']:.5f}")
+    print(f"reading_hi = {r['hi']:.5f}")
+    print(f"step_pct_fs = {100 * step:.5f}")
+    print(f"shift_pct_fs = {100 * (mid - r['ref']):.5f}")
+    print(f"shift_per_pf_pct_fs = {100 * (mid - r['ref']) / cft_model:.6f}")
+    print(f"t_star = {t_star:.3f}")
+    print(f"code_sim = {code_sim}")
     cft = measure_cft()
     table = datasheet_table()
     hits = [c for lo, hi, c in table if lo <= cft < hi]
@@ -110,7 +164,8 @@ def main():
     code = hits[0]
     print(f"cft_pf = {cft:.4f}")
     print(f"code = {code}")
-    print(f"code_error_lsb = {abs(code - committed_code())}")
+    committed = committed_code()
+    print(f"code_error_lsb = {max(abs(code_sim - committed), abs(code - committed))}")
 
 
 if __name__ == "__main__":
