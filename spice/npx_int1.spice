@@ -77,11 +77,13 @@ Xs1 vdda vssa prep sp pa pa_b npx_sw w=12       $ 3 pF tracked through 0.15 kohm
 Xs2 vdda vssa pren sn pa pa_b npx_sw w=12
 Xs3 vdda vssa vgsp vcm pae pae_b npx_sw w=12     $ top plate to vcm, in series with Xs1 while tracking; opens first (bottom-plate sampling)
 Xs4 vdda vssa vgsn vcm pae pae_b npx_sw w=12
-Xs5 vdda vssa sp sn pb pb_b npx_sw w=4          $ transfer: input plates shorted
-Xs6 vdda vssa vgsp vgp tn tn_b npx_sw w=4       $ transfer straight (P_n = +1)
-Xs7 vdda vssa vgsn vgn tn tn_b npx_sw w=4
-Xs8 vdda vssa vgsp vgn tp tp_b npx_sw w=4       $ transfer crossed (P_n = -1)
-Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=4
+Xs5 vdda vssa sp sn pb pb_b npx_sw w=12         $ transfer: input plates shorted. The transfer switches are as wide as the
+*  track switches: at w = 4 their R_on x C_S (about 10 ns at ss_cold) held the transfer's 0.05% settling to 82 ns
+*  (benches/ota.sp, settle_ns); C_CTR's and C_REF's transfer switches follow (12, 4.5)
+Xs6 vdda vssa vgsp vgp tn tn_b npx_sw w=12       $ transfer straight (P_n = +1)
+Xs7 vdda vssa vgsn vgn tn tn_b npx_sw w=12
+Xs8 vdda vssa vgsp vgn tp tp_b npx_sw w=12       $ transfer crossed (P_n = -1)
+Xs9 vdda vssa vgsn vgp tp tp_b npx_sw w=12
 
 * ---- C_CTR: samples v_R in QB, transfers in QA with sign P_n
 XCCp cp vgcp sky130_fd_pr__cap_mim_m3_1 w=37.20 l=37.20    $ C_CTR = 2.8 pF: c = 1.35 as transferred (see the header)
@@ -90,11 +92,11 @@ Xc1 vdda vssa drv cp pb pb_b npx_sw w=12       $ 2.8 pF: w as C_S's (12), so C_C
 Xc2 vdda vssa prip cn pb pb_b npx_sw w=12
 Xc3 vdda vssa vgcp vcm pbe pbe_b npx_sw w=12
 Xc4 vdda vssa vgcn vcm pbe pbe_b npx_sw w=12
-Xc5 vdda vssa cp cn pa pa_b npx_sw w=4
-Xc6 vdda vssa vgcp vgp xp xp_b npx_sw w=4
-Xc7 vdda vssa vgcn vgn xp xp_b npx_sw w=4
-Xc8 vdda vssa vgcp vgn xn xn_b npx_sw w=4
-Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=4
+Xc5 vdda vssa cp cn pa pa_b npx_sw w=12
+Xc6 vdda vssa vgcp vgp xp xp_b npx_sw w=12
+Xc7 vdda vssa vgcn vgn xp xp_b npx_sw w=12
+Xc8 vdda vssa vgcp vgn xn xn_b npx_sw w=12
+Xc9 vdda vssa vgcn vgp xn xn_b npx_sw w=12
 
 * ---- C_REF, peak to peak: A0/B0 track when P = +1 (tp), A1/B1 when P = -1 (tn)
 * A0: new sample when P = +1, sign +D: straight on g1 (pa.P.D), crossed on g2 (pa.P.!D)
@@ -104,11 +106,11 @@ Xa01 vdda vssa drv a0p tp tp_b npx_sw w=4.5      $ 1 pF units: w = C_S's 12 scal
 Xa02 vdda vssa prip a0n tp tp_b npx_sw w=4.5
 Xa03 vdda vssa vga0p vcm tpe tpe_b npx_sw w=4.5
 Xa04 vdda vssa vga0n vcm tpe tpe_b npx_sw w=4.5
-Xa05 vdda vssa a0p a0n xp xp_b npx_sw w=1.5
-Xa06 vdda vssa vga0p vgp g1 g1_b npx_sw w=1.5
-Xa07 vdda vssa vga0n vgn g1 g1_b npx_sw w=1.5
-Xa08 vdda vssa vga0p vgn g2 g2_b npx_sw w=1.5
-Xa09 vdda vssa vga0n vgp g2 g2_b npx_sw w=1.5
+Xa05 vdda vssa a0p a0n xp xp_b npx_sw w=4.5
+Xa06 vdda vssa vga0p vgp g1 g1_b npx_sw w=4.5
+Xa07 vdda vssa vga0n vgn g1 g1_b npx_sw w=4.5
+Xa08 vdda vssa vga0p vgn g2 g2_b npx_sw w=4.5
+Xa09 vdda vssa vga0n vgp g2 g2_b npx_sw w=4.5
 * B1: sampled when P = -1, used a cycle later when P = +1 with sign -D: straight on g2, crossed on g1
 XB1p b1p vgb1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XB1n b1n vgb1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -116,11 +118,11 @@ Xb11 vdda vssa drv b1p tn tn_b npx_sw w=4.5
 Xb12 vdda vssa prip b1n tn tn_b npx_sw w=4.5
 Xb13 vdda vssa vgb1p vcm tne tne_b npx_sw w=4.5
 Xb14 vdda vssa vgb1n vcm tne tne_b npx_sw w=4.5
-Xb15 vdda vssa b1p b1n xp xp_b npx_sw w=1.5
-Xb16 vdda vssa vgb1p vgp g2 g2_b npx_sw w=1.5
-Xb17 vdda vssa vgb1n vgn g2 g2_b npx_sw w=1.5
-Xb18 vdda vssa vgb1p vgn g1 g1_b npx_sw w=1.5
-Xb19 vdda vssa vgb1n vgp g1 g1_b npx_sw w=1.5
+Xb15 vdda vssa b1p b1n xp xp_b npx_sw w=4.5
+Xb16 vdda vssa vgb1p vgp g2 g2_b npx_sw w=4.5
+Xb17 vdda vssa vgb1n vgn g2 g2_b npx_sw w=4.5
+Xb18 vdda vssa vgb1p vgn g1 g1_b npx_sw w=4.5
+Xb19 vdda vssa vgb1n vgp g1 g1_b npx_sw w=4.5
 * A1: new sample when P = -1, sign -D: straight on g3 (pa.!P.!D), crossed on g4 (pa.!P.D)
 XA1p a1p vga1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XA1n a1n vga1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -128,11 +130,11 @@ Xa11 vdda vssa drv a1p tn tn_b npx_sw w=4.5
 Xa12 vdda vssa prip a1n tn tn_b npx_sw w=4.5
 Xa13 vdda vssa vga1p vcm tne tne_b npx_sw w=4.5
 Xa14 vdda vssa vga1n vcm tne tne_b npx_sw w=4.5
-Xa15 vdda vssa a1p a1n xn xn_b npx_sw w=1.5
-Xa16 vdda vssa vga1p vgp g3 g3_b npx_sw w=1.5
-Xa17 vdda vssa vga1n vgn g3 g3_b npx_sw w=1.5
-Xa18 vdda vssa vga1p vgn g4 g4_b npx_sw w=1.5
-Xa19 vdda vssa vga1n vgp g4 g4_b npx_sw w=1.5
+Xa15 vdda vssa a1p a1n xn xn_b npx_sw w=4.5
+Xa16 vdda vssa vga1p vgp g3 g3_b npx_sw w=4.5
+Xa17 vdda vssa vga1n vgn g3 g3_b npx_sw w=4.5
+Xa18 vdda vssa vga1p vgn g4 g4_b npx_sw w=4.5
+Xa19 vdda vssa vga1n vgp g4 g4_b npx_sw w=4.5
 * B0: sampled when P = +1, used a cycle later when P = -1 with sign +D: straight on g4, crossed on g3
 XB0p b0p vgb0p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XB0n b0n vgb0n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -140,11 +142,11 @@ Xb01 vdda vssa drv b0p tp tp_b npx_sw w=4.5
 Xb02 vdda vssa prip b0n tp tp_b npx_sw w=4.5
 Xb03 vdda vssa vgb0p vcm tpe tpe_b npx_sw w=4.5
 Xb04 vdda vssa vgb0n vcm tpe tpe_b npx_sw w=4.5
-Xb05 vdda vssa b0p b0n xn xn_b npx_sw w=1.5
-Xb06 vdda vssa vgb0p vgp g4 g4_b npx_sw w=1.5
-Xb07 vdda vssa vgb0n vgn g4 g4_b npx_sw w=1.5
-Xb08 vdda vssa vgb0p vgn g3 g3_b npx_sw w=1.5
-Xb09 vdda vssa vgb0n vgp g3 g3_b npx_sw w=1.5
+Xb05 vdda vssa b0p b0n xn xn_b npx_sw w=4.5
+Xb06 vdda vssa vgb0p vgp g4 g4_b npx_sw w=4.5
+Xb07 vdda vssa vgb0n vgn g4 g4_b npx_sw w=4.5
+Xb08 vdda vssa vgb0p vgn g3 g3_b npx_sw w=4.5
+Xb09 vdda vssa vgb0n vgp g3 g3_b npx_sw w=4.5
 
 * ---- C_T, the feedthrough trim: samples PRIP - VCMC with C_S's timing and sign (R4). Bit k's pair is
 * (22 fF x 2^k) per side; its input plates see (prip, vcmc) for a positive code, (vcmc, prip) for a negative

@@ -23,6 +23,13 @@ Xi_gdn gdn vssa vssa vdda vdda gdn_b sky130_fd_sc_hd__inv_1
 Xota vdda vssa vgp vgn o2p o2n vcm ib pa pb npx_ota
 XCIp vgp o2n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47    $ C_I2 = 2.0 pF
 XCIn vgn o2p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* Output load: with the OTA's Rz (2.6 kohm, above 1/gm5) the loop gain levels out above the Miller zero at about
+* gm1 (Rz - 1/gm5) beta, above 1 in this integrator (beta about 0.6), so the crossover is set by the output's
+* load; with only C_I2 against C_21 + C_22 and the comparator (about 0.8 pF) it sat at 258 MHz, among the
+* parasitic poles: PM 41 deg at ss_cold (benches/ota.sp, int2_pm_deg). 1.5 pF MIM on each output brings the
+* load near integrator 1's and the crossover down.
+XCLp o2p vssa sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2      $ 1.5 pF
+XCLn o2n vssa sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 Xr1 vdda vssa vgp o2n rsti rsti_b npx_sw w=1
 Xr2 vdda vssa vgn o2p rsti rsti_b npx_sw w=1
 * C_21 samples integrator 1

@@ -79,9 +79,10 @@ Xm7c  outp ib x2a vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*15
 Xm8c  outn ib x2b vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
 
 * ---- Miller compensation ---------------------------------------------------------------------------
-* Cc = 2.9 pF (38 um square): loop unity gain about 28 MHz at ss_hot (beta = 0.38), for 0.05% settling
-* in 46 ns; Rz = 2.6 kohm (about 2.5/gm5) puts a left-half-plane zero near the second pole:
-* PM 72 deg at ss_cold and ss_hot. Longer Rz lifts ss_hot and costs ss_cold, where gm1 is 1.4x higher.
+* Cc = 2.9 pF (38 um square); Rz = 2.6 kohm (about 2.5/gm5) puts a left-half-plane zero near the second pole.
+* Above that zero the loop gain levels out near gm1 (Rz - 1/gm5) beta, so the crossover also depends on the
+* load. In npx_int1 (benches/ota.sp, QB transfer, npx_bias): PM 78 deg at 106 MHz (ss_cold), 98 deg at 37 MHz
+* (ss_hot). Longer Rz lifts ss_hot and costs ss_cold, where gm1 is 1.4x higher.
 XCca  outp nza sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCcb  outn nzb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XRza  nza o1a vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
