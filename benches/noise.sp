@@ -2,8 +2,8 @@
 * (review C1; architecture, "Noise"). No .lib, no .temp: signoff supplies models, temperature and corner.
 *
 * Circuit: npx_bias, npx_driver, the sensor (plate at 4 mm, its C_FT), npx_preamp and integrator 1's C_S in
-* track (copied from spice/npx_int1.spice: two npx_sw w=4 input switches, C_S = 3.0 pF cap_mim_m3_1 per side,
-* two w=4 top-plate switches to vcm; closed by en high, enb low), the carrier through 50 ohm from an AC source,
+* track (copied from spice/npx_int1.spice: two npx_sw w=12 input switches, C_S = 3.0 pF cap_mim_m3_1 per side,
+* two w=12 top-plate switches to vcm; closed by en high, enb low), the carrier through 50 ohm from an AC source,
 * VCMC with the board's 10 nF. Default solver: KLU breaks .noise.
 *
 * Runs (one ngspice run): op (the coil's DC current and VCMC printed), ac at 2 MHz (coil current per volt of
@@ -55,14 +55,21 @@ vpr prip pc 0
 Hi ni 0 vpr 1
 Xs pc vcmc pup pun npx_sensor pos=4
 Cvc vcmc 0 10n
-Xpre vdda 0 pup pun prep pren vcmc ib_pre 0 0 npx_preamp
+* the preamp as in its own bench's small-signal runs: reset released, phases static in phi_a, and the SC
+* CMFB's averaged model from each output to cmc (vcm - vbref in series with 1/(f C_S) = 1 Mohm,
+* benches/preamp.sp), which gives the operating point that the refresh makes
+Xpre vdda 0 pup pun prep pren vcmc ib_pre vdda 0 0 npx_preamp
+Esva prep sva vcmc xpre.vbref 1
+Rsva sva xpre.cmc 1meg
+Esvb pren svb vcmc xpre.vbref 1
+Rsvb svb xpre.cmc 1meg
 * C_S in track: npx_int1's Xs1 to Xs4, XCSp, XCSn
-Xsw1 vdda 0 prep sp vdda 0 npx_sw w=4
-Xsw2 vdda 0 pren sn vdda 0 npx_sw w=4
+Xsw1 vdda 0 prep sp vdda 0 npx_sw w=12
+Xsw2 vdda 0 pren sn vdda 0 npx_sw w=12
 XCSp sp vgsp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 XCSn sn vgsn sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-Xsw3 vdda 0 vgsp vcmc vdda 0 npx_sw w=4
-Xsw4 vdda 0 vgsn vcmc vdda 0 npx_sw w=4
+Xsw3 vdda 0 vgsp vcmc vdda 0 npx_sw w=12
+Xsw4 vdda 0 vgsn vcmc vdda 0 npx_sw w=12
 * the sampled differential voltage (noiseless controlled sources)
 Eo1 no1 0 sp vgsp 1
 Eo no no1 vgsn sn 1

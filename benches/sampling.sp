@@ -18,7 +18,10 @@ Cv vcm 0 10n
 Vs cs pun dc 0 sin(0 {amp} 2meg)
 Lc pup cl 2.59u
 Rc cl cs 2.4
-Xp vdda 0 pup pun prep pren vcm ibp pa pb npx_preamp
+* the preamp's SC CMFB is preset while rsti is high (as the integrators' reset holds it in the circuit until the
+* phase aligner locks); rsti falls at 1 us, and the held charges are read from 2.6 us on
+Vrsti rsti 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Xp vdda 0 pup pun prep pren vcm ibp pa pb rsti npx_preamp
 * phases: pa (track) high from 5 to 125 ns of each 250 ns; pae falls 1.5 ns earlier; pb high in the other half
 Vpa pa 0 pulse(0 {vdd} 5n 0.2n 0.2n 119.6n 250n)
 Vpae pae 0 pulse(0 {vdd} 5n 0.2n 0.2n 118.1n 250n)

@@ -9,8 +9,13 @@ Nowprox feedthrough trim: no-target reading after trim against the same bench wi
 * only (for its die mark, taken as in every run) and the post script takes the raw run's reading for it.
 * benches/trim_post.py prints the error before trim (raw against ref), the residual after it (trimmed against
 * ref) and, from the same runs, the weight of one code step as run: (trimmed - raw) / code.
+* The span that scales the residual ("1% of span") comes from shorter runs at 1 mm and 4 mm, 15.5 us, each read
+* as the first settled sinc3/16 output: 3% of the span is all the scaling needs (a sinc3/16 reading carries
+* about 0.01 FS of quantization error, the span is about 0.5 FS), and the two runs cost 1.1 transients
+* instead of 2 (docs/notes/sim-speed.md). The readings that the rows judge (ref, raw, trimmed) are sinc3/32.
+* Each run also prints its DC state at t = 0 (the coil's DC current and VCMC).
 .include frontend.inc
-.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in)
+.save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in) i(l.xs.l1) v(vcmc)
 .control
 * the committed trim code (docs/datasheet.md, "Feedthrough trim")
 set code_committed = 0
@@ -51,12 +56,23 @@ foreach run ref raw trimmed s1 s4
     echo "die_mark_$run = $&dmark_uv"
     echo "trimmed_is_raw = 1"
   else
-    tran 5n 27u
+    set short = 0
+    if $iss1 = 0
+      set short = 1
+    end
+    if $iss4 = 0
+      set short = 1
+    end
+    if $short = 1
+      tran 5n 15.5u
+    else
+      tran 5n 27u
+    end
     let vd = v(xdut.xi1.ip) - v(xdut.xi1.in)
     meas tran dmark find vd at=0
     let dmark_uv = dmark*1e6
     echo "die_mark_$run = $&dmark_uv"
-    wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb)
+    wrdata trim_{$run}.txt v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) i(l.xs.l1) v(vcmc)
   end
 end
 .endc
