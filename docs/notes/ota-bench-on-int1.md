@@ -19,8 +19,9 @@ Check of the method (scratch deck int1/otaval.sp, `signoff sim` at tt, 2026-12-2
 integrator, the same loops measured by the replica break and by the old internal probes: CMFB loop 89.7 and
 89.3 deg, stage 1's CM loop 58.96 and 58.96 deg.
 
-Results on npx_int1 (`signoff sim signoff/nowprox.toml ota --corner ss_cold,ss_hot,tt`, 2026-12-21, before
-integrator 2's output load was added): OTA gain 81.4 / 78.8 / 81.6 dB, integrator 1's PM 78.3 / 98.3 / 94.8 deg
-(crossover 106 / 37 / 54 MHz) at ss_cold / ss_hot / tt. Integrator 2's loop: 40.7 deg at 258 MHz at ss_cold
-(docs/notes/ota-int2-margin.md). Stage 1's local CM loop: 34 / 42 / 45 deg in the integrator against 59 deg at
-tt in the ideal one (open).
+Results on npx_int1 as committed (`signoff sim signoff/nowprox.toml ota --corner ss_cold,ss_hot`, and tt,
+2026-12-21): OTA gain 81.4 / 78.8 / 81.6 dB; integrator 1's PM 89.1 / 79.9 / 81.5 deg (the lower of QB and QA;
+QB crossover 36 / 30 / 47 MHz) at ss_cold / ss_hot / tt; integrator 2's loop 60.5 / 80.4 / 77.4 deg
+(docs/notes/ota-int2-margin.md); CMFB loop 73.4 / 87.7 / 83.1 deg; stage 1's local CM loop 38.0 / 45.4 / 47.5 deg
+(59 deg at tt in the ideal integrator: open). The planted fault tests/faults/ota_no_rz.patch reads 18.7 / 8.1 deg
+at ss_cold / ss_hot (scratch copy of the tree, same command).

@@ -11,4 +11,6 @@ outputs carry only C_I2 in series with C_21 + C_22 and the comparator's gates, a
 landed among the parasitic poles. Integrator 1, with about 2.5 pF, crosses at 106 MHz with 78 deg.
 
 **Fix.** 1.5 pF MIM on each of integrator 2's outputs (npx_int2), which brings its load near integrator 1's.
-The run that checks it is listed in the README (ota bench, int2_pm_deg).
+Rerun (`signoff sim signoff/nowprox.toml ota --corner ss_cold,ss_hot`, and tt, 2026-12-21): 60.5 deg at 112 MHz
+(ss_cold), 80.4 deg at 69 MHz (ss_hot), 77.4 deg at 96 MHz (tt). ss_cold keeps only 0.5 deg over 60: a larger
+load, or an Rz nearer 1/gm5 in npx_ota, would give more.

@@ -24,4 +24,9 @@ peak; held charge / C_S over the ideal 8 x emf):
 
 The remainder at w = 12 and 16 is mostly the preamp's own level dependence. w = 12 keeps the switches' junction
 load on the preamp small (the wider top-plate switch's charge injection lands on vcm's level, and P chops it).
-The whole-circuit run that checks the row is listed in the README (readout at ss_cold).
+Committed bench benches/sampling.sp (w = 12; `signoff sim` at ss_cold and tt, 2026-12-21): held 95.266% and
+95.321% at ss_cold (change 0.057%), 96.776% and 96.749% at tt (0.028%). Whole circuit (`signoff sim
+signoff/nowprox.toml readout --corner ss_cold`, 2026-12-21, track switches at 12 and 4.5, transfer switches still
+at 4 and 1.5, integrator 2 without its output load, the sensor's C_FT still at prip-pup only): 4 mm readings
+-0.03351 (1.0x), -0.03046 (0.8x), -0.03613 (1.2x), span 44.44% FS: drive_step 0.687% of span; integrator 1's
+swing 0.40 V.
