@@ -15,6 +15,7 @@ Nowprox feedthrough trim: no-target reading after trim against the same bench wi
 * instead of 2 (docs/notes/sim-speed.md). The readings that the rows judge (ref, raw, trimmed) are sinc3/32.
 * Each run also prints its DC state at t = 0 (the coil's DC current and VCMC).
 .include frontend.inc
+.include difference_tolerance.inc
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(xdut.xi1.ip) v(xdut.xi1.in) i(l.xs.l1) v(vcmc)
 .control
 * the committed trim code (docs/datasheet.md, "Feedthrough trim")
