@@ -13,7 +13,7 @@ the run that made it; figures from block benches are schematic simulations (no l
 | rst_n | input | low: phase logic and integrators cleared; the aligner locks within two carrier periods of its rise |
 | trim4..trim0 | static inputs | feedthrough trim code, sign-magnitude: trim4 = sign, trim3..trim0 = magnitude |
 | prip | analog | to the primary coil; the coil's other end goes to vcmc |
-| vcmc | analog | coil return and the modulator's common mode, vdda/2 from 2 x 4.4 kohm; decouple with 10 nF to vssa |
+| vcmc | analog | coil return and the modulator's common mode, vdda/2 from an on-chip class-AB buffer (it sinks or sources 250 uA within 5 mV); 10 nF to vssa, the buffer's dominant pole |
 | pup, pun | analog | the pick-up coil's two ends (biased on chip) |
 | bs | output | bitstream, 4 MHz; its mean is the reading r, from -1 to +1, rising as the target nears |
 | drv | test | the driver's output ahead of the on-chip 200 ohm sense resistor; leave open |
@@ -26,13 +26,11 @@ shifts the reading. A 5-bit capacitor array on the first integrator, set by the 
 step is about 0.18% FS by design (22 fF x w L1 / (2 C_REF R_S)) and 0.19% FS as run at tt (below); the range is
 +-15 steps.
 
-With the sensor of this project (sensor/npx_sensor.spice, C_FT = 9.5 pF) the shift is small: at tt the
-no-target reading moved by -0.00012 FS with C_FT = 9.5 pF and by -0.00116 FS with 100 pF, against a step of
-0.0019 FS a code, so the table below gives code 0 up to about 80 pF. These shifts are of the size of
-the readings' own scatter from window to window (about 0.0005 FS at tt), so the table's row edges are known
-only roughly. An AC run of the sensor model alone, with 36 pF on each pick-up end, predicts a larger change
-(+0.085% of the pick-up voltage at 9.5 pF); why the whole circuit shows less was not found yet
-(signoff/pending: feedthrough_small).
+With the sensor of this project (sensor/npx_sensor.spice, C_FT = 9.5 pF, spread along both windings from the
+geometry: C/3 from prip to pup, C/6 from prip to pun, and the same from vcmc; docs/notes/sensor-feedthrough-spread.md)
+the no-target reading moves by +0.049% FS at code 0, 0.29 of a step (the trimsearch run at tt of 2026-12-21), so
+the procedure gives code 0 for it; the two ends' couplings oppose, which keeps the shift small. The table below
+is generated from that run: the shift grows in proportion to C_FT.
 
 Procedure (no reading of the chip is needed):
 1. With the board unpowered, short each coil on itself and measure the capacitance between the two coils with

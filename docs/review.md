@@ -1,7 +1,7 @@
 # Nowprox review table
 
-Each finding of the plan's review (R1 to R11) and of the second review of the plan (cases 1 to 5) with the
-test or run that covers it and its status. A figure named here comes from the run named beside it; rows are
+Each finding of the plan's review (R1 to R11), of the second review of the plan (cases 1 to 5) and of the
+review of the first whole circuit (C1 to C13) with the test or run that covers it and its status. A figure named here comes from the run named beside it; rows are
 in signoff/nowprox.toml, open items in signoff/pending. "Open" means the row runs and misses, or cannot run
 yet, and is listed.
 
@@ -33,3 +33,25 @@ doc/design_review.rst; the project keeps its review table here, in docs/review.m
 | 3 | the preamp's 0.3% compression alone limits SNDR to about 69 dB, and a tone above 500 Hz hides it | the preamp row is tightened to compression <= 0.1% at 0.3 V at every corner (row preamp_compression); the model (not built) must carry the measured nonlinearity and an SNDR tone below 333 Hz: the rule stands in signoff/pending under model_sndr_tone | fixed for the preamp: compression <= 0.1% at 0.3 V at every corner, 0.021 to 0.095% (B); the model's part (measured nonlinearity, tone below 333 Hz) is not built yet: signoff/pending model_sndr_tone |
 | 4 | driver current noise is missing from the SNDR budget and can exceed it | the driver bench prints inoise_pa and pickup_noise_uv (.noise of driver and sensor, 0.1 to 50 MHz, 12 MHz first-order weighting); row driver_noise (<= 12 uV, the share the plan's table leaves) | still open, listed: driver_noise 313 to 396 uV against 12 uV at every corner (B); the driver alone cannot reach it (docs/notes/driver-pickup-noise.md) |
 | 5 | the trim mismatch row compared runs from different random dies | signoff keeps a sample's mismatch across alterparam and reset; the trim bench prints a mismatch-set operating-point voltage (integrator 1's OTA offset in reset) in each of its five runs, and row trim_same_die holds their spread at 0 over the five samples | already handled: signoff keeps a sample's mismatch across alterparam and reset; die_mark_spread_uv is 0 at every corner and in each of the five mismatch samples (the CI run of commit 41027e0), row trim_same_die |
+
+## Review of the first whole circuit (findings C1 to C13)
+
+Each finding of the review of the first whole circuit, with the test or run that covers it and its status.
+Figures name their run: **CI** is the clean-clone `.ci/run` of this tree (README, "Sign-off cost"); named bench
+runs are `signoff sim` runs of 2026-12-21.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| C1 | noise: the SNDR row out of reach as built | bench noise (.noise of bias, driver, sensor at 4 mm, preamp and C_S in track, carrier through 50 ohm; the alias sum over f_k = (2k+1) x 2 MHz, kT/C of C_S, C_REF, C_CTR and C_T and the OTA term at the corner's temperature, full scale at the sampler from the circuit, each block's share); project row noise_ceiling (snr_ceiling_db >= 75) at every corner; it replaces the row driver_noise | @C1 |
+| C2 | driver DC current under mismatch moves VCMC | VCMC from a class-AB buffer in npx_bias (bias bench: error at 0 and +-250 uA, output impedance, loop margin with the 10 nF); dcinject (row dc_injection); trim over five mismatch samples (trim_mismatch); every whole-circuit run prints the coil's DC current and VCMC at t = 0 (rows *_dc_t0, readout_vcmc_t0) | @C2 |
+| C3 | preamp CMFB continuous-time, not the specification's SC CMFB | npx_preamp's CMFB is switched-capacitor again, its operating point set in reset (rsti); preamp bench: CM error and both loops' margins at every corner, with switching | @C3 |
+| C4 | no wire loads, no pad capacitance | not built: only the preamp's phase and reset inverters carry estimated wire loads (5 fF) | open, listed (signoff/pending: wire_loads) |
+| C5 | OTA rows on an idealised integrator | ota bench on npx_int1 itself (npx_bias, its switches, choppers and capacitors; loops broken from the bench); no test source in a product cell (npx_ota, npx_preamp, npx_driver) | @C5 |
+| C6 | stability and start-up not all shown | rows for integrator 2's OTA loop (ota bench), the preamp's loop and CMFB (preamp bench), the driver's X loop (driver bench), the VCMC buffer's loop (bias bench); start-up from a supply ramp: npx_bias only | @C6 |
+| C7 | the trim array never exercised | the sensor spreads C_FT over both pick-up ends from the geometry; trimsearch characterises the array through the netlist (end codes and the no-C_FT reference) and follows the datasheet's procedure; the trim bench prints one step's weight when the code is not 0 | @C7 |
+| C8 | drive_step at ss_cold | C_S, C_CTR and C_REF track switches three times wider (sampling-path bench, docs/notes/switch-level-lag.md); readout's drive_step at every corner | @C8 |
+| C9 | plate-loss term leaks at ss_cold | readout runs the 1 mm case again with the plate's resistance doubled (row plate_loss at every corner) | @C9 |
+| C10 | sign-off cost | fewer transients (plate loss folded into readout, align by phase state, drift held), the phase generator's flops on a shared clock, jobs at four times the cores; .ci/run prints wall time and ngspice CPU time (docs/notes/sim-speed.md) | @C10 |
+| C11 | switching kicks and slewing | the OTA's settling to 0.05% measured on npx_int1 itself through a real C_S transfer (ota bench, row ota_settling); the preamp's CM kicks with switching (preamp bench, rows preamp_cmfb_ring, preamp_cmfb_ring_sc); the reconnection kick's residual at C_S's opening is not printed yet | open, listed: settling 73.3 ns at ss_cold and 67.3 at ss_hot against 50 (ota bench runs of 2026-12-21; signoff/pending: ota_settling, kick_residual) |
+| C12 | feedthrough table extrapolated | the datasheet's table is generated (docs/trimtable.py) from the trimsearch characterisation run: the reading at both end codes and without C_FT, each the mean of two sinc3/32 outputs | fixed: one step -0.169% FS, the sensor's 9.5 pF shifts the reading +0.049% FS at code 0 (trimsearch run at tt of 2026-12-21); code 0 up to 16.5 pF, +1 above |
+| C13 | records | the empty root file removed; the README's drift figure from a complete held run (make drift) or none; the pending reason on R_S's noise gone with the row driver_noise; bias_startup_off: the bench no longer states its own limit (its text and the row agree on the row's 0.25 V, far below the injector's |V_T|; 0.04 to 0.17 V over the corners in the CI run) | mended |
