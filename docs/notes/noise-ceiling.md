@@ -14,9 +14,11 @@ R_S i_n once per cycle and the C_REF pairs twice, 13.8 uV in band at tt (refpath
 ahead of the sampler does not touch.
 
 **What was done.** The driver's bias lines are filtered (docs/notes/driver-bias-line-filter.md): 51.7 ->
-53.4 dB at tt. The bench at the four corners with that driver (2026-12-21): snr_ceiling_db 53.4 (tt), 61.7
-(ss_cold), 57.2 (ss_hot), 50.8 (ff_cold); total in band 60.2, 21.4, 40.2, 80.5 uV against full scale at the
-sampler of 133, 123, 138, 132 mV; driver share 98.4, 87.3, 95.9, 99.3%; the OTA term 6.2, 7.1, 7.1, 4.6 uV. Nothing else in the driver gives more than 1 to 2 dB at the same supply current: the noise
+53.4 dB at tt. The bench at the four corners with that driver (commit ff56b66's deck, 2026-12-21): snr_ceiling_db 53.4
+(tt), 61.7 (ss_cold), 57.2 (ss_hot), 50.8 (ff_cold); total in band 60.2, 21.4, 40.2, 80.5 uV against full
+scale at the sampler of 133, 123, 138, 132 mV; driver share 98.4, 86.9, 95.8, 99.3%; the OTA term 6.2, 7.2,
+7.3, 4.6 uV (the OTA copies' summing nodes first had no DC path and ff_cold's OTA term moved between runs; a
+noiseless 1 nS across each C_I fixed it). Nothing else in the driver gives more than 1 to 2 dB at the same supply current: the noise
 that is left is that of the signal path itself (flip mirror, composites), copied x20, and of the devices that
 act on gp and gn directly.
 
@@ -24,6 +26,10 @@ act on gp and gn directly.
 driver with its bias filters; ceiling / coil-current or sampling lag at 2 MHz / what limits next):
 - 270 pF at DRV (ahead of R_S): 68.9 dB; the coil current lags 36.5 deg and drops to 0.87 mA; then the
   OTA term (6.2 uV, 50% of the power) and kT/C (2.8 uV) limit.
+- the same 270 pF at ff_cold (the worst corner; this bench as committed): 70.1 dB against 50.8 without it;
+  the coil current lags about 32 deg and drops from 1.18 to 1.08 mA; driver 49%, OTA 34% of the power.
+- 270 pF at DRV and 13 kohm ahead of each C_S input switch together (tt): 70.1 dB; the OTA term is then 66% of
+  the power: with it at 2 uV the same circuit would reach about 74 dB.
 - 610 pF at DRV: 66.3 dB; 61.8 deg, I0 0.57 mA (full scale at the sampler 76 mV: the loss of signal eats
   the gain).
 - 13 kohm in series with each C_S input switch (first order, about 4 MHz with C_S): 63.8 dB, 26 deg of
