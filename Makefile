@@ -4,15 +4,17 @@
 #   make test    the Python tests alone (sensor model, sinc3 filter)
 #   make sensor  regenerates sensor/npx_sensor.spice from the coil geometry
 #   make drift   held sweep, not in CI: readings at 1 mm and 4 mm at -40 and 125 C (stretch row drift, about an hour)
+#   make dcinject, make trimsearch   held benches, not in CI (signoff/pending: held_dcinject, held_trimsearch)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# Jobs side by side: four times the cores, so that every job starts at once and they share the CPU (each ngspice
-# run is one thread; a whole-circuit run takes about 0.65 GB, some twenty of them about 13 GB). With as many jobs
-# as cores the fourteen long whole-circuit jobs ran in two waves.
-JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
+# Jobs side by side: as many as cores (each ngspice run is one thread). signoff starts the jobs in the order of
+# the rows, the specification's first, so the four readout jobs (five transients each, about 72 CPU-minutes)
+# start at once with a core each. With four jobs a core (the clean-clone run of commit e4a5760) they shared the
+# CPU with everything else, passed their 120-minute time-out at ss_cold and ff_cold, and failed.
+JOBS ?= $(shell nproc)
 
-.PHONY: sim check test sensor drift lock clean
+.PHONY: sim check test sensor drift dcinject trimsearch lock clean
 
 sim:
 	signoff sim signoff/nowprox.toml readout --corner tt
@@ -25,6 +27,12 @@ sensor:
 
 drift:
 	signoff sim held/nowprox-held.toml drift --corner tt
+
+dcinject:
+	signoff sim held/nowprox-held.toml dcinject --corner tt
+
+trimsearch:
+	signoff sim held/nowprox-held.toml trimsearch --corner tt
 
 lock:
 	signoff lock

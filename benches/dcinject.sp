@@ -3,7 +3,6 @@ Nowprox DC injection at DRV (review R3): the peak-to-peak reference cancels a DC
 * (20 mV across R_S). Each reading is the mean of four consecutive sinc3/32 outputs, so that the comparison
 * resolves 0.1% FS (benches/dcinject_post.py).
 .include frontend.inc
-.include difference_tolerance.inc
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) i(l.xs.l1) v(vcmc)
 .control
 foreach run 0 100

@@ -122,7 +122,6 @@ def readings(cft_pf):
 .include {header}
 .include {cells}
 {frontend()}
-.include {os.path.join(HERE, 'difference_tolerance.inc')}
 .save v(bs) v(xdut.pa) v(xdut.rsti) v(xdut.xcg.ppb) v(vcmc) i(l.xs.l1)
 .control
 set num_threads=1
