@@ -106,9 +106,9 @@ Held sweeps, too long for CI (the specification's "longer sweeps are make target
 
 The clean-clone `.ci/run` of commit e4a5760 (2026-12-21, HOME empty, 8 cores) ran with four jobs a core and, for
 its first hour, beside this session's other runs (a held drift run and two helper runs): its spec check took
-7,201 s and its readout jobs at ss_cold and ff_cold passed their 120-minute time-out, so that run failed. The
-machine's process accounting counted 900 CPU-minutes of ngspice from its start to the spec check's end, about
-140 of them the other runs'. Since then: the Makefile runs as many jobs as cores (the readout jobs, first in
+7,201 s and its readout jobs at ss_cold and ff_cold passed their 120-minute time-out, so that run failed
+(SIGNOFF FAIL; CI wall time 124 min 27 s; the planted fault was caught). The machine's process accounting
+counted 54,456 s of ngspice CPU time in 68 runs during it, about 140 minutes of them the other runs'. Since then: the Makefile runs as many jobs as cores (the readout jobs, first in
 signoff's order, get a core each from the start), and dcinject and trimsearch are held make targets. Estimate
 for this tree: about 700 CPU-minutes, about 90 to 95 minutes on 8 cores. `.ci/run` prints both figures at its
 end; the aim of 60 minutes (the issue) and 30 (the specification) is not met (signoff/pending: ci_time).
