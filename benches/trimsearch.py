@@ -80,8 +80,10 @@ def sensor_cft_pf():
     return float(m.group(1)) * 1e12
 
 
-def measure_cft():
-    out = ngspice(f"""LCR meter between the coils, sensor unpowered
+def lcr_deck():
+    """The LCR meter between the two coils, sensor unpowered: each coil shorted on itself, 1 V at 100 kHz between
+    them; prints cft_meas_pf. tests/test_sensor.py runs the same deck."""
+    return f"""LCR meter between the coils, sensor unpowered
 .include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}
 Vm a 0 dc 0 ac 1
 Xs a a b b npx_sensor pos=0
@@ -93,7 +95,11 @@ let cpf = -c*1e12
 echo "cft_meas_pf = $&cpf"
 .endc
 .end
-""", "lcr")
+"""
+
+
+def measure_cft():
+    out = ngspice(lcr_deck(), "lcr")
     m = re.search(r"^cft_meas_pf = ([-+0-9.eE]+)", out, re.M)
     if not m:
         raise SystemExit("the LCR measurement printed no capacitance")

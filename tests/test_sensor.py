@@ -128,20 +128,12 @@ def test_feedthrough_spread_over_both_pickup_ends(tmp_path):
             caps[frozenset((mm.group(1), mm.group(2)))] = (-1 if mm.group(3) else 1) / int(mm.group(4))
     assert caps[frozenset(("prip", "pun"))] == pytest.approx(1 / 6)
     assert caps[frozenset(("prip", "pup"))] == pytest.approx(1 / 3)
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import trimsearch  # noqa: E402  (its LCR deck, the one the datasheet's procedure runs)
     deck = tmp_path / "cft.sp"
-    deck.write_text(f"""feedthrough check
-.include {os.path.join(ROOT, 'sensor', 'npx_sensor.spice')}
-Vm a 0 dc 0 ac 1
-X1 a a b b npx_sensor pos=0
-Rg b 0 1e-3
-.control
-ac lin 1 100k 100k
-let cm = -imag(i(Vm))/(2*pi*100e3)
-echo "cmeter $&cm"
-.endc
-.end
-""")
+    deck.write_text(trimsearch.lcr_deck())
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    got = [float(l.split()[1]) for l in run.stdout.splitlines() if l.startswith("cmeter ")]
+    got = [float(l.split("=")[1]) for l in run.stdout.splitlines() if l.startswith("cft_meas_pf")]
     assert got, run.stdout + run.stderr
+    got = [g * 1e-12 for g in got]
     assert abs(got[0]) == pytest.approx(m["c_ft"], rel=1e-3)
