@@ -5,6 +5,7 @@
 #   make sensor  regenerates sensor/npx_sensor.spice from the coil geometry
 #   make drift   held sweep, not in CI: readings at 1 mm and 4 mm at -40 and 125 C (stretch row drift, about an hour)
 #   make dcinject, make trimsearch   held benches, not in CI (signoff/pending: held_dcinject, held_trimsearch)
+#   make startup held, not in CI: the 4 mm reading after a supply ramp with no operating point (about an hour)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -14,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # CPU with everything else, passed their 120-minute time-out at ss_cold and ff_cold, and failed.
 JOBS ?= $(shell nproc)
 
-.PHONY: sim check test sensor drift dcinject trimsearch lock clean
+.PHONY: sim check test sensor drift dcinject trimsearch startup lock clean
 
 sim:
 	signoff sim signoff/nowprox.toml readout --corner tt
@@ -33,6 +34,9 @@ dcinject:
 
 trimsearch:
 	signoff sim held/nowprox-held.toml trimsearch --corner tt
+
+startup:
+	signoff sim held/nowprox-held.toml startup --corner tt
 
 lock:
 	signoff lock
