@@ -55,10 +55,11 @@ Xm1   x1a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64}
 Xm2   x1b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm2c  o1b vbnc x1b vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
-* Loads: L = 3 um for ro (about 300 kohm) and a low gm/ID (5.5), so that they add about 25% to the pair's
-* noise power; their area keeps their flicker noise low.
-Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
-Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=8 ad={0.29*96} as={0.29*96} pd={2*96+0.58*8} ps={2*96+0.58*8}
+* Loads: W/L = 32 at L = 2 um, a low gm/ID (5.5), so that they add about 25% to the pair's noise power. Their
+* gates are stage 1's CM-loop node cm1: at L = 3 um (96/3) their 3.3 pF against Ccm's 0.4 pF left that loop
+* 38 deg at ss_cold; 64/2 (1.5 pF) gives 75 deg (docs/notes/ota-cm1-margin.md).
+Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
+Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 * Common-mode sense: 2 x 500 kohm, above the stage's other output resistances. Ccm (200 fF each) puts a
 * zero at 1.6 MHz against the pole of 250 kohm with the loads' gate capacitance: without it this local CM
 * loop (gain about 100) peaks near 2 MHz (docs/notes/ota-stage1-cm-peaking.md).
