@@ -46,8 +46,9 @@ Xmd   vbnc vbnc nd1 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad={0.29*3} 
 XRd   nd1 tail vssa sky130_fd_pr__res_high_po w=0.35 l=40
 
 * ---- stage 1 ------------------------------------------------------------------------------------------
-* Tail: 250 uA nominal (50 x mb1; 237 uA at its V_DS), about 6 uA of it the vbnc branch.
-Xm0   tail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=25 ad={0.29*250} as={0.29*250} pd={2*250+0.58*25} ps={2*250+0.58*25}
+* Tail: 300 uA nominal (60 x mb1), about 6 uA of it the vbnc branch. 250 uA left 7.7 nV/rtHz of the OTA's own
+* at ss_hot, and the choppers' R_on adds to it: 9.3 nV/rtHz in the integrator against 8 (docs/notes/ota-noise-chopper.md).
+Xm0   tail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=30 ad={0.29*300} as={0.29*300} pd={2*300+0.58*30} ps={2*300+0.58*30}
 * Pair: gm/ID about 18 (tt), 15 (ss_hot): gm1 of 2.1 mS (tt), 1.66 mS (ss_hot) for <= 8 nV/rtHz at 1 MHz
 * at ss_hot (the model's thermal noise is about 1.7 x 4kT/gm); LVT so that the tail keeps 0.16 V at
 * ss_cold with vcm = 0.81 V.
@@ -55,11 +56,12 @@ Xm1   x1a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64}
 Xm2   x1b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm2c  o1b vbnc x1b vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
-* Loads: W/L = 32 at L = 2 um, a low gm/ID (5.5), so that they add about 25% to the pair's noise power. Their
+* Loads: W/L = 38.5 at L = 2 um (the tail's 1.2x over 96/3 at 250 uA, so that VSG(m3), which sets stage 2's
+* current, stays), a low gm/ID (5.5), so that they add about 25% to the pair's noise power. Their
 * gates are stage 1's CM-loop node cm1: at L = 3 um (96/3) their 3.3 pF against Ccm's 0.4 pF left that loop
-* 38 deg at ss_cold; 64/2 (1.5 pF) gives 75 deg (docs/notes/ota-cm1-margin.md).
-Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
-Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
+* 38 deg at ss_cold; at L = 2 um (1.5 to 1.8 pF) it keeps 62 to 80 deg (docs/notes/ota-cm1-margin.md).
+Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=77 l=2 nf=8 ad={0.29*77} as={0.29*77} pd={2*77+0.58*8} ps={2*77+0.58*8}
+Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=77 l=2 nf=8 ad={0.29*77} as={0.29*77} pd={2*77+0.58*8} ps={2*77+0.58*8}
 * Common-mode sense: 2 x 500 kohm, above the stage's other output resistances. Ccm (200 fF each) puts a
 * zero at 1.6 MHz against the pole of 250 kohm with the loads' gate capacitance: without it this local CM
 * loop (gain about 100) peaks near 2 MHz (docs/notes/ota-stage1-cm-peaking.md).
@@ -80,14 +82,15 @@ Xm7c  outp ib x2a vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*15
 Xm8c  outn ib x2b vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*150} as={0.29*150} pd={2*150+0.58*16} ps={2*150+0.58*16}
 
 * ---- Miller compensation ---------------------------------------------------------------------------
-* Cc = 2.9 pF (38 um square); Rz = 2.6 kohm (about 2.5/gm5) puts a left-half-plane zero near the second pole.
-* Above that zero the loop gain levels out near gm1 (Rz - 1/gm5) beta, so the crossover also depends on the
-* load. In npx_int1 (benches/ota.sp, QB transfer, npx_bias): PM 78 deg at 106 MHz (ss_cold), 98 deg at 37 MHz
-* (ss_hot). Longer Rz lifts ss_hot and costs ss_cold, where gm1 is 1.4x higher.
+* Cc = 2.9 pF (38 um square); Rz = 0.69/3.5 um of high_po (about 2 kohm) puts a left-half-plane zero near the
+* second pole. Above that zero the loop gain levels out near gm1 (Rz - 1/gm5) beta: where that product nears 1
+* (ss_cold, gm1 high and 1/gm5 low) the loop gain stays near 0 dB from 17 to 60 MHz, a doublet that settles
+* with about 10 ns (docs/notes/ota-settling-doublet.md). 4.5 um held integrator 2's loop to 55 deg at ss_cold
+* with the 300 uA tail; 2.5 um took integrator 1's to 59 deg at ss_hot; 3.5 um keeps both above 68 deg.
 XCca  outp nza sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCcb  outn nzb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XRza  nza o1a vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
-XRzb  nzb o1b vssa sky130_fd_pr__res_high_po w=0.69 l=4.5
+XRza  nza o1a vssa sky130_fd_pr__res_high_po w=0.69 l=3.5
+XRzb  nzb o1b vssa sky130_fd_pr__res_high_po w=0.69 l=3.5
 
 * ---- common-mode feedback (continuous time) -----------------------------------------------------
 * Sense: 2 x 500 kohm from the outputs to cms, the outputs' mean at any differential swing (linear, unlike a
