@@ -8,7 +8,7 @@
 *   at ss_hot VSG(m3) is about 0.5 V (docs/notes/ota-stage1-cascode-headroom.md).
 * Stage 2: PMOS common source (m5/m6) into cascoded NMOS sinks (m7/m7c, m8/m8c); the sinks' gates are the
 *   CMFB's control node cmfb.
-* Compensation: Miller Cc = 2.9 pF with a 2.6 kohm poly zero resistor Rz per side (MIM cap_mim_m3_1).
+* Compensation: Miller Cc = 2.9 pF with a poly zero resistor Rz of about 2 kohm per side (MIM cap_mim_m3_1).
 * Cascode gates: vbnc = V(tail) + Ir Rd + VGS(md) with Ir of about 6 uA (from vbp, a copy of ib), so that
 *   V_DS(m1) = Ir Rd = 0.24 V rides on the pair's own tail node; the sinks' cascodes sit at
 *   ib = V(vbn) + 5 uA x Rib, so that V_DS(m7) is about 0.18 V.
@@ -21,8 +21,8 @@
 *   output CM off by the sinks' gate offset (8 to 19 mV); this loop holds the CM within about 1 mV of vcm
 *   in the operating point already, and needs no phases and no switches
 *   (docs/notes/ota-cmfb-dc-path.md). phi_a and phi_b are kept as pins for the integrators, unused inside.
-* Operating point at tt, ib = 5 uA: tail 237 uA (116 uA per side, gm1 = 2.1 mS), stage 2 175 uA per side
-*   (gm5 = 0.9 mS), supply 0.60 mA; stage gains 340 and 37. 23 MOS.
+* Operating point at tt, ib = 5 uA: tail 300 uA nominal (60 x mb1), stage 2 at VSG(m3) as with 250 uA; supply
+*   0.63 mA (benches/ota.sp at tt, 2026-12-21: OTA and its bias current). 23 MOS.
 *
 * Junctions: AD = AS = 0.29 um x W, PD = PS = 2 W + 0.58 um x nf (one 0.29 um strip per finger side).
 * Bias: 5 uA into ib.
@@ -49,9 +49,9 @@ XRd   nd1 tail vssa sky130_fd_pr__res_high_po w=0.35 l=40
 * Tail: 300 uA nominal (60 x mb1), about 6 uA of it the vbnc branch. 250 uA left 7.7 nV/rtHz of the OTA's own
 * at ss_hot, and the choppers' R_on adds to it: 9.3 nV/rtHz in the integrator against 8 (docs/notes/ota-noise-chopper.md).
 Xm0   tail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=30 ad={0.29*300} as={0.29*300} pd={2*300+0.58*30} ps={2*300+0.58*30}
-* Pair: gm/ID about 18 (tt), 15 (ss_hot): gm1 of 2.1 mS (tt), 1.66 mS (ss_hot) for <= 8 nV/rtHz at 1 MHz
-* at ss_hot (the model's thermal noise is about 1.7 x 4kT/gm); LVT so that the tail keeps 0.16 V at
-* ss_cold with vcm = 0.81 V.
+* Pair: gm/ID about 18 (tt), 15 (ss_hot) at the former 250 uA tail; sized for <= 8 nV/rtHz at 1 MHz at ss_hot
+* with the choppers in series (the model's thermal noise is about 1.7 x 4kT/gm); LVT so that the tail keeps
+* 0.16 V at ss_cold with vcm = 0.81 V.
 Xm1   x1a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm2   x1b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
@@ -84,9 +84,9 @@ Xm8c  outn ib x2b vssa sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=16 ad={0.29*15
 * ---- Miller compensation ---------------------------------------------------------------------------
 * Cc = 2.9 pF (38 um square); Rz = 0.69/3.5 um of high_po (about 2 kohm) puts a left-half-plane zero near the
 * second pole. Above that zero the loop gain levels out near gm1 (Rz - 1/gm5) beta: where that product nears 1
-* (ss_cold, gm1 high and 1/gm5 low) the loop gain stays near 0 dB from 17 to 60 MHz, a doublet that settles
-* with about 10 ns (docs/notes/ota-settling-doublet.md). 4.5 um held integrator 2's loop to 55 deg at ss_cold
-* with the 300 uA tail; 2.5 um took integrator 1's to 59 deg at ss_hot; 3.5 um keeps both above 68 deg.
+* (ss_cold, gm1 high and 1/gm5 low; with 0.69/4.5 um the loop gain stayed near 0 dB from 17 to 60 MHz), a
+* doublet that settles with about 10 ns (docs/notes/ota-settling-doublet.md). 4.5 um held integrator 2's loop to 55 deg at ss_cold
+* with the 300 uA tail; 2.5 um (250 uA tail) took integrator 1's to 59 deg at ss_hot; 3.5 um keeps both above 68.
 XCca  outp nza sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCcb  outn nzb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XRza  nza o1a vssa sky130_fd_pr__res_high_po w=0.69 l=3.5
