@@ -17,3 +17,7 @@ integrator 1's margin from 68 to 62 deg where combined with a shorter Miller res
 Runs (`signoff sim signoff/nowprox.toml ota`, scratch copy of the tree, 2026-12-21), cm1_pm_deg:
 74.7 ss_cold, 79.5 ss_hot, 75.3 tt, 62.6 ff_cold; the other rows moved little (pm_deg 89.6 / 79.4 / 81.3 / 78.4,
 int2_pm_deg 60.8 / 81.7 / 78.5 / 72.7, noise_nv 7.78 / 9.29 / 6.55 / 4.76, dc_gain_db 79.7 at tt).
+
+With the tail later raised to 300 uA and the loads to 77/2 um (docs/notes/ota-noise-chopper.md), Rz 0.69/3.5 um
+and the choppers at w = 24 (benches/ota.sp, worktree, 2026-12-21): cm1_pm_deg 62.5 ss_cold, 69.7 ss_hot, 68.8
+tt, 52.7 ff_cold.
