@@ -6,7 +6,7 @@ tt) read 0.133, 0.087, 0.091, 0.149 and 0.0005% FS with the choppers at w = 6.
 **Cause (as far as traced).** Not the choppers' charge injection, which grows with their width: the residual
 fell as they widened. With w = 24 it roughly follows the OTA's own offset from sample to sample (the sample with the
 largest V_os, 1.44 mV, has the largest residual, the one with 42 uV the smallest), roughly a fixed fraction
-(1.5 to 4%) of the unchopped error: the part of the offset that the choppers' on-resistance does not let
+(1.5 to 4%) of the unchopped error; a guess, not checked: the part that the choppers' on-resistance does not let
 alternate cleanly. Not traced further.
 
 **Fix.** Choppers w = 24 (taken for the noise at ss_hot, docs/notes/ota-noise-chopper.md), with the tail at
