@@ -1,6 +1,11 @@
 * npx_clkgen: quarter counter, phase aligner logic, non-overlapping phases, polarity and strobes.
-* Kit standard cells (sky130_fd_sc_hd) in SPICE, on vdda/vssa, for the gates; the flip-flops are npx_dffr, which take
-* their clocks from one shared clock driver here (the kit's flip-flop makes its own inside: docs/notes/sim-speed.md).
+* Hand-written static CMOS gates on vdda/vssa, with the kit's sizes (nfet_01v8 0.65 um, pfet_01v8_hvt 1.0 um, as
+* sky130_fd_sc_hd's cells) wherever a gate took a kit cell's place, so that the edges stay those of the kit's
+* gates; the flip-flops are npx_dffr, which take their clocks from one shared clock driver here (the kit's
+* flip-flop makes its own inside: docs/notes/sim-speed.md).
+* Every control line of the integrators' transmission gates leaves here as a pair, the line and its complement
+* (X and X_b): the complement is the output of the line's NAND, sized to drive the switches' PMOS gates, and
+* the line is that NAND inverted. The integrators carry no inverters of their own (docs/notes/sim-devices.md).
 *
 * Timing (architecture, "Timing"): CLK8 rising edge k falls at t = k T/4, k = 0 at the current's rising zero
 * crossing. q = k mod 4 counts quarters. QA = quarters after a current peak (q odd), QB = after a zero
@@ -25,11 +30,14 @@
 *                 62 ns before the next QA uses it)
 *   aclk        : aligner comparator strobe: CLK8 inverted (evaluates from mid-quarter) until lock, then low
 *   rsti        : integrator reset, high until the counter is locked
+*   X_b         : the complement of each of pa pae pb pbe tp tpe tn tne xp xn g1..g4 gd gdn rsti (it leads X
+*                 by one inverter: the switches' PMOS turn off at about the time the NMOS do)
 *   bs          : bitstream, the complement of the loop's decision D (whose DAC charge opposes C_CTR's), so
 *                 that its mean is r = c - u, rising as the target nears; valid from a few ns after mid-QB
 *                 until the next mid-QB (sample it in QA)
 .subckt npx_clkgen vdda vssa clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4
-+ gd gdn cmpclk aclk rsti bs
++ gd gdn cmpclk aclk rsti bs pa_b pae_b pb_b pbe_b tp_b tpe_b tn_b tne_b xp_b xn_b g1_b g2_b g3_b g4_b
++ gd_b gdn_b rsti_b
 
 * ---- clock driver: CLK8 arrives through 50 ohm with finite edges; two inverters sharpen it. Every flop takes
 * ck, ckn (ck inverted one stage earlier: it leads ck) and ckd (ck inverted once more: it lags ck); the flop
@@ -44,70 +52,141 @@ XIk3p ckd ck vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 XIk4n cknd ckn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIk4p cknd ckn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * reset nets inverted once, for the flops' r inputs (rst_n for the synchroniser, rs for the rest)
-Xir0 rst_n vssa vssa vdda vdda r0 sky130_fd_sc_hd__inv_1
-Xirs rs vssa vssa vdda vdda rsr sky130_fd_sc_hd__inv_1
+XMir0n r0 rst_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMir0p r0 rst_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMirsn rsr rs vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMirsp rsr rs vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold: each flop-to-flop path is a clock-to-Q (0.35 ns at tt) plus a gate, against a hold time below 0.1 ns:
 * no delay gates are needed. (Counts lost now and then in ngspice came from time steps across a clock edge and
 * the trapezoidal rule's ringing, not from the circuit: docs/notes/clkgen-hold-margin.md.)
-* ---- reset synchroniser: two flops, so that RST_N may be released in any quarter
-Xtie vssa vssa vdda vdda one zero sky130_fd_sc_hd__conb_1
-Xr1 one r1 rst_n r0 ck ckn ckd vssa vdda npx_dffr
+* ---- reset synchroniser: two flops, so that RST_N may be released in any quarter (D tied to vdda)
+Xr1 vdda r1 rst_n r0 ck ckn ckd vssa vdda npx_dffr
 Xr2 r1 rs rst_n r0 ck ckn ckd vssa vdda npx_dffr
 
 * ---- aligner: s1 = sign at the previous mid-quarter, v1 = s1 holds a real sample
 Xs1 sgn s1 rs rsr ck ckn ckd vssa vdda npx_dffr
-Xv1 one v1 rs rsr ck ckn ckd vssa vdda npx_dffr
-Xs1n s1 vssa vssa vdda vdda s1n sky130_fd_sc_hd__inv_1
-Xfnd v1 s1n sgn vssa vssa vdda vdda found sky130_fd_sc_hd__and3_1
-Xlkor lock found vssa vssa vdda vdda lockd sky130_fd_sc_hd__or2_1
+Xv1 vdda v1 rs rsr ck ckn ckd vssa vdda npx_dffr
+* found = v1.!s1.sgn (NAND3 and an inverter); lockd = lock + found = NAND(!lock, !found)
+XMs1nn s1n s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMs1np s1n s1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfndpa found_b v1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfndpb found_b s1n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfndpc found_b sgn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfndna found_b v1 fnd_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMfndnb fnd_x s1n fnd_y vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMfndnc fnd_y sgn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMfndin found found_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMfndip found found_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkorpa lockd lockb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkorpb lockd found_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkorna lockd lockb lkor_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMlkornb lkor_x found_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 Xlock lockd lock rs rsr ck ckn ckd vssa vdda npx_dffr
 
 * ---- quarter counter: cleared by RST_N, counts from its release (the phases run, unaligned, while the
 * integrators are held in reset); the aligner loads q = 1 once, at the edge where it finds k = 1.
-* q0' = !q0 or 1 on load; q1' = q1 ^ q0 or 0 on load.
-Xlki lock vssa vssa vdda vdda lockb sky130_fd_sc_hd__inv_1
-Xld found lockb vssa vssa vdda vdda loadb sky130_fd_sc_hd__nand2_1
-Xq0n loadb q0 vssa vssa vdda vdda q0d sky130_fd_sc_hd__nand2_1
-Xq1x q1 q0 vssa vssa vdda vdda q1x sky130_fd_sc_hd__xor2_1
-Xq1a loadb q1x vssa vssa vdda vdda q1d sky130_fd_sc_hd__and2_1
+* q0' = !q0 or 1 on load; q1' = q1 ^ q0 or 0 on load. The XORs have the kit's xor2_1 topology (a NOR into an
+* AOI, ten devices).
+XMlkin lockb lock vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMlkip lockb lock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMldpa loadb found vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMldpb loadb lockb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMldna loadb found ld_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMldnb ld_x lockb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq0npa q0d loadb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq0npb q0d q0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq0nna q0d loadb q0n_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq0nnb q0n_x q0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1x0 q1x_nr q1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1x1 q1x_nr q0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1x6 q1x_u q1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1x5 q1x_nr q0 q1x_u vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1x4 q1x_v q1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1x3 q1x_v q0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1x8 q1x q1x_nr q1x_v vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1x2 q1x q1x_nr vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1x7 q1x q0 q1x_w vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1x9 q1x_w q1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1apa q1db loadb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1apb q1db q1x vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1ana q1db loadb q1a_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1anb q1a_x q1x vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1ain q1d q1db vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq1aip q1d q1db vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xq0 q0d q0 rs rsr ck ckn ckd vssa vdda npx_dffr
 Xq1 q1d q1 rs rsr ck ckn ckd vssa vdda npx_dffr
 
-* ---- quarter flags: xa in QA (q odd), xb in QB
-Xq0i q0 vssa vssa vdda vdda xb sky130_fd_sc_hd__inv_1
-Xxa q0 vssa vssa vdda vdda xa sky130_fd_sc_hd__buf_1
+* ---- quarter flags: xa in QA (q odd), xb in QB; xa through two inverters with the kit's buf_1 sizes, so that
+* it falls as before (pae falls with it: C_S's sampling instant)
+XMq0in xb q0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMq0ip xb q0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxa1n xa_n q0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMxa1p xa_n q0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16
+XMxa2n xa xa_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMxa2p xa xa_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16
 
 * ---- non-overlapping phases. pa = xa_d . !pb_d, pb = xb_d . !pa_d.
 * Delays are RC sections (res_high_po into a MIM capacitor between two inverters): one section costs four
-* transistors, where a chain of kit delay gates long enough for 3 ns at ff_cold costs a hundred and slows
+* transistors, where a chain of delay gates long enough for 3 ns at ff_cold costs a hundred and slows
 * every whole-circuit transient.
 * xa_d: xa delayed by about 1.5 ns (22 kohm x 100 fF), so that pa falls well after pae (pae = xa . pa falls
 * with xa itself, at the CLK8 edge).
-Xda1 xa vssa vssa vdda vdda xa_i sky130_fd_sc_hd__inv_1
+XMda1n xa_i xa vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMda1p xa_i xa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRda xa_i xa_r vssa sky130_fd_pr__res_high_po w=0.35 l=20
 XCda xa_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xda2 xa_r vssa vssa vdda vdda xad sky130_fd_sc_hd__inv_1
-Xdb1 xb vssa vssa vdda vdda xb_i sky130_fd_sc_hd__inv_1
+XMda2n xad xa_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMda2p xad xa_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMdb1n xb_i xb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMdb1p xb_i xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRdb xb_i xb_r vssa sky130_fd_pr__res_high_po w=0.35 l=20
 XCdb xb_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xdb2 xb_r vssa vssa vdda vdda xbd sky130_fd_sc_hd__inv_1
-Xna xad pbnd vssa vssa vdda vdda pan sky130_fd_sc_hd__nand2_1
-Xia pan vssa vssa vdda vdda pa sky130_fd_sc_hd__inv_2
-Xnb xbd pand vssa vssa vdda vdda pbn sky130_fd_sc_hd__nand2_1
-Xib pbn vssa vssa vdda vdda pb sky130_fd_sc_hd__inv_2
+XMdb2n xbd xb_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMdb2p xbd xb_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+* pa_b, pb_b: the phases' NANDs drive the PMOS gates of every switch on pa / pb in both integrators (about
+* 0.5 pF for pa_b): two-finger devices, series NMOS 5.2 um, PMOS 4.0 um, so that pa_b's edge is about as fast
+* as pa's was and pa (its inverter, 2.6 / 4.0 um for the gated phases' NANDs it drives) keeps its old time;
+* xad, xbd, pand, pbnd drive those NANDs with inv_2's sizes
+XMnapa pa_b xad vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMnapb pa_b pbnd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMnana pa_b xad na_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMnanb na_x pbnd vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMian pa pa_b vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.566 as=0.566 pd=3.76 ps=3.76
+XMiap pa pa_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMnbpa pb_b xbd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMnbpb pb_b pand vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMnbna pb_b xbd nb_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMnbnb nb_x pand vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMibn pb pb_b vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.566 as=0.566 pd=3.76 ps=3.76
+XMibp pb pb_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
 * non-overlap: 60 kohm x 100 fF (tau 6 ns) from one phase's fall to the other's rise: >= 3 ns at ff_cold
-Xpa1 pan vssa vssa vdda vdda pa_i sky130_fd_sc_hd__inv_1
+XMpa1n pa_i pa_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpa1p pa_i pa_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRpa pa_i pa_r vssa sky130_fd_pr__res_high_po w=0.35 l=55
 XCpa pa_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xpa2 pa_r vssa vssa vdda vdda pand sky130_fd_sc_hd__inv_1
-Xpb1 pbn vssa vssa vdda vdda pb_i sky130_fd_sc_hd__inv_1
+XMpa2n pand pa_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMpa2p pand pa_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMpb1n pb_i pb_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpb1p pb_i pb_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRpb pb_i pb_r vssa sky130_fd_pr__res_high_po w=0.35 l=55
 XCpb pb_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xpb2 pb_r vssa vssa vdda vdda pbnd sky130_fd_sc_hd__inv_1
-* early phases: fall with xa / xb at the CLK8 edge, rise with pa / pb
-Xae xa pa vssa vssa vdda vdda pae sky130_fd_sc_hd__and2_1
-Xbe xb pb vssa vssa vdda vdda pbe sky130_fd_sc_hd__and2_1
+XMpb2n pbnd pb_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMpb2p pbnd pb_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+* early phases: fall with xa / xb at the CLK8 edge, rise with pa / pb. pae_b drives C_S's top-plate switches'
+* PMOS (about 0.3 pF), pbe_b C_CTR's: sized as pa_b's NAND
+XMaepa pae_b xa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMaepb pae_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMaena pae_b xa ae_x vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMaenb ae_x pa vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMaein pae pae_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMaeip pae pae_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbepa pbe_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbepb pbe_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbena pbe_b xb be_x vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMbenb be_x pb vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMbein pbe pbe_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMbeip pbe pbe_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- polarity P, three copies, each changing only while the phases it gates are low, and each from a
 * flip-flop clocked by a CLK8 edge (a flip-flop clocked by an internal phase, as the first cut's was, lost a
@@ -118,38 +197,141 @@ Xbe xb pb vssa vssa vdda vdda pbe sky130_fd_sc_hd__and2_1
 *                       transfer signs)
 *   pr  = ppa taken at CLK8's falling edge, mid-QA: the OTA's choppers flip there, and the transfer re-settles
 *                       in the 62 ns left (both choppers flip together, so no charge leaves the summing nodes)
-* All three hold P_n for the quarters of cycle n that they serve.
-Xppb q1 vssa vssa vdda vdda ppb sky130_fd_sc_hd__inv_2
-Xppbn ppb vssa vssa vdda vdda ppbn sky130_fd_sc_hd__inv_2
-Xpax q1d q0d vssa vssa vdda vdda ppad sky130_fd_sc_hd__xor2_1
+* All three hold P_n for the quarters of cycle n that they serve. ppb, ppbn, ppan: inv_2's sizes.
+XMppbn ppb q1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMppbp ppb q1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMppbnn ppbn ppb vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMppbnp ppbn ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMpax0 pax_nr q1d vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpax1 pax_nr q0d vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpax6 pax_u q1d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpax5 pax_nr q0d pax_u vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpax4 pax_v q1d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpax3 pax_v q0d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpax8 ppad pax_nr pax_v vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpax2 ppad pax_nr vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpax7 ppad q0d pax_w vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpax9 pax_w q1d vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 Xppa ppad ppa rs rsr ck ckn ckd vssa vdda npx_dffr
-Xppan ppa vssa vssa vdda vdda ppan sky130_fd_sc_hd__inv_2
+XMppann ppan ppa vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMppanp ppan ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
 Xpr ppa pr rs rsr ckn ck cknd vssa vdda npx_dffr
-Xpri pr vssa vssa vdda vdda prn sky130_fd_sc_hd__inv_1
+XMprin prn pr vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMprip prn pr vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- gated phases
-Xtp pb ppb vssa vssa vdda vdda tp sky130_fd_sc_hd__and2_1
-Xtpe pbe ppb vssa vssa vdda vdda tpe sky130_fd_sc_hd__and2_1
-Xtn pb ppbn vssa vssa vdda vdda tn sky130_fd_sc_hd__and2_1
-Xtne pbe ppbn vssa vssa vdda vdda tne sky130_fd_sc_hd__and2_1
-Xxp pa ppa vssa vssa vdda vdda xp sky130_fd_sc_hd__and2_1
-Xxn pa ppan vssa vssa vdda vdda xn sky130_fd_sc_hd__and2_1
-Xg1 pa ppa d vssa vssa vdda vdda g1 sky130_fd_sc_hd__and3_1
-Xg2 pa ppa dn vssa vssa vdda vdda g2 sky130_fd_sc_hd__and3_1
-Xg3 pa ppan dn vssa vssa vdda vdda g3 sky130_fd_sc_hd__and3_1
-Xg4 pa ppan d vssa vssa vdda vdda g4 sky130_fd_sc_hd__and3_1
-Xgd pa d vssa vssa vdda vdda gd sky130_fd_sc_hd__and2_1
-Xgdn pa dn vssa vssa vdda vdda gdn sky130_fd_sc_hd__and2_1
+* ---- gated phases, each a NAND (the complement X_b) and an inverter (X). The NANDs are sized by the PMOS gate
+* area they drive: tp_b, tn_b (C_S's transfer, C_REF's and C_T's tracking: about 0.4 pF) and xp_b, xn_b
+* (C_CTR's transfer, C_REF's input shorts: 0.35 pF) as pa_b's; g1_b..g4_b (C_REF's transfer, 0.2 pF) three
+* 1.95 um NMOS in series; gd_b, gdn_b (C_22's DAC switches, 10 fF) minimum. tpe_b, tne_b (C_REF's top plates,
+* 55 fF, the sampling instant at the current peak) are NAND3s of xb, pb and P straight from xb, as pbe_b is:
+* C_REF's top plates open with C_CTR's (pbe), not two gates after them.
+XMtppa tp_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMtppb tp_b ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMtpna tp_b pb tp_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMtpnb tp_x ppb vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMtpin tp tp_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtpip tp tp_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtpepa tpe_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtpepb tpe_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtpepc tpe_b ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtpena tpe_b xb tpe_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMtpenb tpe_x pb tpe_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMtpenc tpe_y ppb vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMtpein tpe tpe_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtpeip tpe tpe_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnpa tn_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMtnpb tn_b ppbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMtnna tn_b pb tn_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMtnnb tn_x ppbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMtnin tn tn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtnip tn tn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnepa tne_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnepb tne_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnepc tne_b ppbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnena tne_b xb tne_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMtnenb tne_x pb tne_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMtnenc tne_y ppbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMtnein tne tne_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtneip tne tne_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxppa xp_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMxppb xp_b ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMxpna xp_b pa xp_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMxpnb xp_x ppa vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMxpin xp xp_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMxpip xp xp_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxnpa xn_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMxnpb xn_b ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMxnna xn_b pa xn_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMxnnb xn_x ppan vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
+XMxnin xn xn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMxnip xn xn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1pa g1_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1pb g1_b ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1pc g1_b d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1na g1_b pa g1_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg1nb g1_x ppa g1_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg1nc g1_y d vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg1in g1 g1_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg1ip g1 g1_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2pa g2_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2pb g2_b ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2pc g2_b dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2na g2_b pa g2_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg2nb g2_x ppa g2_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg2nc g2_y dn vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg2in g2 g2_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg2ip g2 g2_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3pa g3_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3pb g3_b ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3pc g3_b dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3na g3_b pa g3_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg3nb g3_x ppan g3_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg3nc g3_y dn vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg3in g3 g3_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg3ip g3 g3_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg4pa g4_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg4pb g4_b ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg4pc g4_b d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg4na g4_b pa g4_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg4nb g4_x ppan g4_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg4nc g4_y d vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+XMg4in g4 g4_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg4ip g4 g4_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdpa gd_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdpb gd_b d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdna gd_b pa gd_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdnb gd_x d vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdin gd gd_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdip gd gd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdnpa gdn_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdnpb gdn_b dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdnna gdn_b pa gdn_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdnnb gdn_x dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdnin gdn gdn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdnip gdn gdn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- strobes, reset, bitstream (D inverted)
 * the aligner's comparator evaluates while CLK8 is low (from mid-quarter) until lock, then rests: its job is
 * done, and a resting StrongARM draws nothing
-Xaclk ck lock vssa vssa vdda vdda aclk sky130_fd_sc_hd__nor2_1
 * the loop comparator evaluates from the CLK8 falling edge in QB (mid-QB): integrator 2 has been still since
 * QA ended, and the decision lands on an edge of the bench's clock, where the simulator takes fine steps (a
 * StrongARM strobed from an internal phase regenerated inside one coarse time step, and ngspice let it
-* resolve the wrong way: docs/notes/comparator-strobe-timestep.md)
-Xcmp ckn xb vssa vssa vdda vdda cmpclk sky130_fd_sc_hd__and2_2
-Xrsti lock vssa vssa vdda vdda rsti sky130_fd_sc_hd__inv_2
-Xbs d vssa vssa vdda vdda bs sky130_fd_sc_hd__inv_1
+* resolve the wrong way: docs/notes/comparator-strobe-timestep.md). cmpclk: the kit's and2_2 sizes.
+* rsti_b: one inverter for both integrators' reset switches (static after lock)
+XMaclkpa aclk_x ck vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMaclkpb aclk lock aclk_x vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMaclkna aclk ck vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMaclknb aclk lock vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMcmppa cmpclk_b ckn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcmppb cmpclk_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcmpna cmpclk_b ckn cmp_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcmpnb cmp_x xb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcmpin cmpclk cmpclk_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMcmpip cmpclk cmpclk_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMrstin rsti lock vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMrstip rsti lock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMrstbn rsti_b rsti vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMrstbp rsti_b rsti vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbsn bs d vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMbsp bs d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends npx_clkgen

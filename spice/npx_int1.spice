@@ -31,24 +31,11 @@
 * Pins: trim4 = sign, trim3..trim0 = magnitude (sign-magnitude code t = (1 - 2 trim4) x trim[3:0]).
 .subckt npx_int1 vdda vssa prep pren drv prip vcmc trim4 trim3 trim2 trim1 trim0
 + pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 rsti o1p o1n vcm ib
++ pa_b pae_b pb_b pbe_b tp_b tpe_b tn_b tne_b xp_b xn_b g1_b g2_b g3_b g4_b rsti_b
 
-* ---- one complement per control line, for the transmission gates (kit inverters); P, its complement and
-* the static trim selections come in pairs already
-Xi_rsti rsti vssa vssa vdda vdda rsti_b sky130_fd_sc_hd__inv_1
-Xi_pa pa vssa vssa vdda vdda pa_b sky130_fd_sc_hd__inv_2
-Xi_pae pae vssa vssa vdda vdda pae_b sky130_fd_sc_hd__inv_2
-Xi_pb pb vssa vssa vdda vdda pb_b sky130_fd_sc_hd__inv_2
-Xi_tn tn vssa vssa vdda vdda tn_b sky130_fd_sc_hd__inv_2
-Xi_tp tp vssa vssa vdda vdda tp_b sky130_fd_sc_hd__inv_2
-Xi_pbe pbe vssa vssa vdda vdda pbe_b sky130_fd_sc_hd__inv_2
-Xi_xp xp vssa vssa vdda vdda xp_b sky130_fd_sc_hd__inv_2
-Xi_xn xn vssa vssa vdda vdda xn_b sky130_fd_sc_hd__inv_2
-Xi_tpe tpe vssa vssa vdda vdda tpe_b sky130_fd_sc_hd__inv_1
-Xi_g1 g1 vssa vssa vdda vdda g1_b sky130_fd_sc_hd__inv_1
-Xi_g2 g2 vssa vssa vdda vdda g2_b sky130_fd_sc_hd__inv_1
-Xi_tne tne vssa vssa vdda vdda tne_b sky130_fd_sc_hd__inv_1
-Xi_g3 g3 vssa vssa vdda vdda g3_b sky130_fd_sc_hd__inv_1
-Xi_g4 g4 vssa vssa vdda vdda g4_b sky130_fd_sc_hd__inv_1
+* ---- the control lines come in pairs from npx_clkgen (X and its complement X_b, one driver each, shared with
+* integrator 2): no inverters here (docs/notes/sim-devices.md). P, its complement and the static trim
+* selections come in pairs too.
 
 * ---- OTA and its choppers
 Xota vdda vssa ip in op on vcm ib pa pb npx_ota
@@ -150,24 +137,59 @@ Xb09 vdda vssa vgb0n vgp g3 g3_b npx_sw w=4.5
 
 * ---- C_T, the feedthrough trim: samples PRIP - VCMC with C_S's timing and sign (R4). Bit k's pair is
 * (22 fF x 2^k) per side; its input plates see (prip, vcmc) for a positive code, (vcmc, prip) for a negative
-* one, and (vcmc, vcmc) when the bit is 0. The selection is static (pins), made by kit gates.
-Xtsn trim4 vssa vssa vdda vdda tsgn_b sky130_fd_sc_hd__inv_1
-Xt0p trim0 tsgn_b vssa vssa vdda vdda t0p sky130_fd_sc_hd__and2_1
-Xt0n trim0 trim4 vssa vssa vdda vdda t0n sky130_fd_sc_hd__and2_1
-Xt1p trim1 tsgn_b vssa vssa vdda vdda t1p sky130_fd_sc_hd__and2_1
-Xt1n trim1 trim4 vssa vssa vdda vdda t1n sky130_fd_sc_hd__and2_1
-Xt2p trim2 tsgn_b vssa vssa vdda vdda t2p sky130_fd_sc_hd__and2_1
-Xt2n trim2 trim4 vssa vssa vdda vdda t2n sky130_fd_sc_hd__and2_1
-Xt3p trim3 tsgn_b vssa vssa vdda vdda t3p sky130_fd_sc_hd__and2_1
-Xt3n trim3 trim4 vssa vssa vdda vdda t3n sky130_fd_sc_hd__and2_1
-Xt0pi t0p vssa vssa vdda vdda t0pb sky130_fd_sc_hd__inv_1
-Xt0ni t0n vssa vssa vdda vdda t0nb sky130_fd_sc_hd__inv_1
-Xt1pi t1p vssa vssa vdda vdda t1pb sky130_fd_sc_hd__inv_1
-Xt1ni t1n vssa vssa vdda vdda t1nb sky130_fd_sc_hd__inv_1
-Xt2pi t2p vssa vssa vdda vdda t2pb sky130_fd_sc_hd__inv_1
-Xt2ni t2n vssa vssa vdda vdda t2nb sky130_fd_sc_hd__inv_1
-Xt3pi t3p vssa vssa vdda vdda t3pb sky130_fd_sc_hd__inv_1
-Xt3ni t3n vssa vssa vdda vdda t3nb sky130_fd_sc_hd__inv_1
+* one, and (vcmc, vcmc) when the bit is 0. The selection is static (pins): for each bit and sign one NAND gives
+* the selection's complement and one inverter the selection (tkp = trimk.!trim4, tkn = trimk.trim4), with the
+* kit's inv_1 sizes: the pins never move in a run and each line drives two 0.5 um switches.
+XMtsnn tsgn_b trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtsnp tsgn_b trim4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0ppa t0pb trim0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0ppb t0pb tsgn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0pna t0pb trim0 t0p_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt0pnb t0p_x tsgn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt0pin t0p t0pb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt0pip t0p t0pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0npa t0nb trim0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0npb t0nb trim4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0nna t0nb trim0 t0n_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt0nnb t0n_x trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt0nin t0n t0nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt0nip t0n t0nb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1ppa t1pb trim1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1ppb t1pb tsgn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1pna t1pb trim1 t1p_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt1pnb t1p_x tsgn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt1pin t1p t1pb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt1pip t1p t1pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1npa t1nb trim1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1npb t1nb trim4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1nna t1nb trim1 t1n_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt1nnb t1n_x trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt1nin t1n t1nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt1nip t1n t1nb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2ppa t2pb trim2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2ppb t2pb tsgn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2pna t2pb trim2 t2p_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt2pnb t2p_x tsgn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt2pin t2p t2pb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt2pip t2p t2pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2npa t2nb trim2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2npb t2nb trim4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2nna t2nb trim2 t2n_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt2nnb t2n_x trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt2nin t2n t2nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt2nip t2n t2nb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3ppa t3pb trim3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3ppb t3pb tsgn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3pna t3pb trim3 t3p_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt3pnb t3p_x tsgn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt3pin t3p t3pb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt3pip t3p t3pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3npa t3nb trim3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3npb t3nb trim4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3nna t3nb trim3 t3n_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt3nnb t3n_x trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt3nin t3n t3nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMt3nip t3n t3nb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtm0a vdda vssa prip m0p t0p t0pb npx_sw w=0.5
 Xtm0b vdda vssa vcmc m0p t0pb t0p npx_sw w=0.5
 Xtm0c vdda vssa prip m0n t0n t0nb npx_sw w=0.5

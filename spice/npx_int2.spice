@@ -12,14 +12,10 @@
 * settled); C_21 and C_22 transfer in QA, with D of the last decision (gd = pa.D, gdn = pa.!D). The comparator
 * strobes in QB, when nothing is transferred into integrator 2.
 .subckt npx_int2 vdda vssa o1p o1n pa pb pbe gd gdn rsti o2p o2n vcm ib
++ pa_b pb_b pbe_b gd_b gdn_b rsti_b
 
-* ---- one complement per control line, for the transmission gates (kit inverters)
-Xi_rsti rsti vssa vssa vdda vdda rsti_b sky130_fd_sc_hd__inv_1
-Xi_pb pb vssa vssa vdda vdda pb_b sky130_fd_sc_hd__inv_2
-Xi_pbe pbe vssa vssa vdda vdda pbe_b sky130_fd_sc_hd__inv_2
-Xi_pa pa vssa vssa vdda vdda pa_b sky130_fd_sc_hd__inv_2
-Xi_gd gd vssa vssa vdda vdda gd_b sky130_fd_sc_hd__inv_1
-Xi_gdn gdn vssa vssa vdda vdda gdn_b sky130_fd_sc_hd__inv_1
+* ---- the control lines come in pairs from npx_clkgen (X and its complement X_b, shared with integrator 1): no
+* inverters here (docs/notes/sim-devices.md)
 Xota vdda vssa vgp vgn o2p o2n vcm ib pa pb npx_ota
 XCIp vgp o2n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47    $ C_I2 = 2.0 pF
 XCIn vgn o2p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
