@@ -4,8 +4,9 @@
 * gates; the flip-flops are npx_dffr, which take their clocks from one shared clock driver here (the kit's
 * flip-flop makes its own inside: docs/notes/sim-speed.md).
 * Every control line of the integrators' transmission gates leaves here as a pair, the line and its complement
-* (X and X_b): the complement is the output of the line's NAND, sized to drive the switches' PMOS gates, and
-* the line is that NAND inverted. The integrators carry no inverters of their own (docs/notes/sim-devices.md).
+* (X and X_b): X from the line's gate as before, X_b from one inverter on X with the size of the inverter that
+* each integrator used to make for itself (inv_2 or inv_1; 1.2 x inv_2 where one drives both integrators). The
+* integrators carry no inverters of their own (docs/notes/sim-devices.md).
 *
 * Timing (architecture, "Timing"): CLK8 rising edge k falls at t = k T/4, k = 0 at the current's rising zero
 * crossing. q = k mod 4 counts quarters. QA = quarters after a current peak (q odd), QB = after a zero
@@ -30,8 +31,8 @@
 *                 62 ns before the next QA uses it)
 *   aclk        : aligner comparator strobe: CLK8 inverted (evaluates from mid-quarter) until lock, then low
 *   rsti        : integrator reset, high until the counter is locked
-*   X_b         : the complement of each of pa pae pb pbe tp tpe tn tne xp xn g1..g4 gd gdn rsti (it leads X
-*                 by one inverter: the switches' PMOS turn off at about the time the NMOS do)
+*   X_b         : the complement of each of pa pae pb pbe tp tpe tn tne xp xn g1..g4 gd gdn rsti (X inverted
+*                 once, one inverter a line for both integrators)
 *   bs          : bitstream, the complement of the loop's decision D (whose DAC charge opposes C_CTR's), so
 *                 that its mean is r = c - u, rising as the target nears; valid from a few ns after mid-QB
 *                 until the next mid-QB (sample it in QA)
@@ -136,57 +137,64 @@ XMda1n xa_i xa vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189
 XMda1p xa_i xa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRda xa_i xa_r vssa sky130_fd_pr__res_high_po w=0.35 l=20
 XCda xa_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMda2n xad xa_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
-XMda2p xad xa_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMda2n xad xa_r vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMda2p xad xa_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdb1n xb_i xb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMdb1p xb_i xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRdb xb_i xb_r vssa sky130_fd_pr__res_high_po w=0.35 l=20
 XCdb xb_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMdb2n xbd xb_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
-XMdb2p xbd xb_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
-* pa_b, pb_b: the phases' NANDs drive the PMOS gates of every switch on pa / pb in both integrators (about
-* 0.5 pF for pa_b): two-finger devices, series NMOS 5.2 um, PMOS 4.0 um, so that pa_b's edge is about as fast
-* as pa's was and pa (its inverter, 2.6 / 4.0 um for the gated phases' NANDs it drives) keeps its old time;
-* xad, xbd, pand, pbnd drive those NANDs with inv_2's sizes
-XMnapa pa_b xad vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMnapb pa_b pbnd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMnana pa_b xad na_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMnanb na_x pbnd vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMian pa pa_b vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.566 as=0.566 pd=3.76 ps=3.76
-XMiap pa pa_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMnbpa pb_b xbd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMnbpb pb_b pand vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMnbna pb_b xbd nb_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMnbnb nb_x pand vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMibn pb pb_b vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.566 as=0.566 pd=3.76 ps=3.76
-XMibp pb pb_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
+XMdb2n xbd xb_r vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMdb2p xbd xb_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pa, pb: inv_2's sizes as one two-finger device each way; pa_b, pb_b: one inverter each for the PMOS gates of
+* every switch on pa / pb in both integrators (about 0.5 pF for pa_b), 1.2 x inv_2 (the integrators had one
+* inv_2 each, integrator 2's load a sixth of integrator 1's)
+XMnapa pan xad vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnapb pan pbnd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnana pan xad na_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMnanb na_x pbnd vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMian pa pan vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMiap pa pan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMiabn pa_b pa vssa vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 nf=2 ad=0.339 as=0.339 pd=2.72 ps=2.72
+XMiabp pa_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.4 l=0.15 nf=2 ad=0.522 as=0.522 pd=3.56 ps=3.56
+XMnbpa pbn xbd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnbpb pbn pand vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnbna pbn xbd nb_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMnbnb nb_x pand vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMibn pb pbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMibp pb pbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMibbn pb_b pb vssa vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 nf=2 ad=0.339 as=0.339 pd=2.72 ps=2.72
+XMibbp pb_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.4 l=0.15 nf=2 ad=0.522 as=0.522 pd=3.56 ps=3.56
 * non-overlap: 60 kohm x 100 fF (tau 6 ns) from one phase's fall to the other's rise: >= 3 ns at ff_cold
-XMpa1n pa_i pa_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMpa1p pa_i pa_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpa1n pa_i pan vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpa1p pa_i pan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRpa pa_i pa_r vssa sky130_fd_pr__res_high_po w=0.35 l=55
 XCpa pa_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMpa2n pand pa_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
-XMpa2p pand pa_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
-XMpb1n pb_i pb_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMpb1p pb_i pb_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpa2n pand pa_r vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpa2p pand pa_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb1n pb_i pbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpb1p pb_i pbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRpb pb_i pb_r vssa sky130_fd_pr__res_high_po w=0.35 l=55
 XCpb pb_r vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMpb2n pbnd pb_r vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
-XMpb2p pbnd pb_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
-* early phases: fall with xa / xb at the CLK8 edge, rise with pa / pb. pae_b drives C_S's top-plate switches'
-* PMOS (about 0.3 pF), pbe_b C_CTR's: sized as pa_b's NAND
-XMaepa pae_b xa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMaepb pae_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMaena pae_b xa ae_x vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XMaenb ae_x pa vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XMaein pae pae_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMaeip pae pae_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbepa pbe_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbepb pbe_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbena pbe_b xb be_x vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XMbenb be_x pb vssa vssa sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XMbein pbe pbe_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMbeip pbe pbe_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb2n pbnd pb_r vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMpb2p pbnd pb_r vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* early phases: fall with xa / xb at the CLK8 edge, rise with pa / pb (the kit's and2_1: a 0.42 um NAND and
+* an inverter); pae_b (C_S's top plates, integrator 1 only) inv_2's sizes, pbe_b (C_CTR's and C_21's) 1.2 x
+XMaepa paen xa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMaepb paen pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMaena paen xa ae_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMaenb ae_x pa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMaein pae paen vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMaeip pae paen vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMaebn pae_b pae vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMaebp pae_b pae vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMbepa pben xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbepb pben pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbena pben xb be_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbenb be_x pb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbein pbe pben vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMbeip pbe pben vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbebn pbe_b pbe vssa vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 nf=2 ad=0.339 as=0.339 pd=2.72 ps=2.72
+XMbebp pbe_b pbe vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.4 l=0.15 nf=2 ad=0.522 as=0.522 pd=3.56 ps=3.56
 
 * ---- polarity P, three copies, each changing only while the phases it gates are low, and each from a
 * flip-flop clocked by a CLK8 edge (a flip-flop clocked by an internal phase, as the first cut's was, lost a
@@ -219,96 +227,115 @@ Xpr ppa pr rs rsr ckn ck cknd vssa vdda npx_dffr
 XMprin prn pr vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMprip prn pr vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- gated phases, each a NAND (the complement X_b) and an inverter (X). The NANDs are sized by the PMOS gate
-* area they drive: tp_b, tn_b (C_S's transfer, C_REF's and C_T's tracking: about 0.4 pF) and xp_b, xn_b
-* (C_CTR's transfer, C_REF's input shorts: 0.35 pF) as pa_b's; g1_b..g4_b (C_REF's transfer, 0.2 pF) three
-* 1.95 um NMOS in series; gd_b, gdn_b (C_22's DAC switches, 10 fF) minimum. tpe_b, tne_b (C_REF's top plates,
-* 55 fF, the sampling instant at the current peak) are NAND3s of xb, pb and P straight from xb, as pbe_b is:
-* C_REF's top plates open with C_CTR's (pbe), not two gates after them.
-XMtppa tp_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMtppb tp_b ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMtpna tp_b pb tp_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMtpnb tp_x ppb vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMtpin tp tp_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMtpip tp tp_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtpepa tpe_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtpepb tpe_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtpepc tpe_b ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtpena tpe_b xb tpe_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMtpenb tpe_x pb tpe_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMtpenc tpe_y ppb vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMtpein tpe tpe_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMtpeip tpe tpe_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtnpa tn_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMtnpb tn_b ppbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMtnna tn_b pb tn_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMtnnb tn_x ppbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMtnin tn tn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMtnip tn tn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtnepa tne_b xb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtnepb tne_b pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtnepc tne_b ppbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtnena tne_b xb tne_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMtnenb tne_x pb tne_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMtnenc tne_y ppbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMtnein tne tne_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMtneip tne tne_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMxppa xp_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMxppb xp_b ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMxpna xp_b pa xp_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMxpnb xp_x ppa vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMxpin xp xp_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMxpip xp xp_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMxnpa xn_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMxnpb xn_b ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16
-XMxnna xn_b pa xn_x vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMxnnb xn_x ppan vssa vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.13 as=1.13 pd=6.36 ps=6.36
-XMxnin xn xn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMxnip xn xn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1pa g1_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1pb g1_b ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1pc g1_b d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1na g1_b pa g1_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg1nb g1_x ppa g1_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg1nc g1_y d vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg1in g1 g1_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMg1ip g1 g1_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg2pa g2_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg2pb g2_b ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg2pc g2_b dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg2na g2_b pa g2_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg2nb g2_x ppa g2_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg2nc g2_y dn vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg2in g2 g2_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMg2ip g2 g2_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg3pa g3_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg3pb g3_b ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg3pc g3_b dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg3na g3_b pa g3_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg3nb g3_x ppan g3_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg3nc g3_y dn vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg3in g3 g3_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMg3ip g3 g3_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg4pa g4_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg4pb g4_b ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg4pc g4_b d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg4na g4_b pa g4_x vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg4nb g4_x ppan g4_y vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg4nc g4_y d vssa vssa sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-XMg4in g4 g4_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMg4ip g4 g4_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgdpa gd_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgdpb gd_b d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgdna gd_b pa gd_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMgdnb gd_x d vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMgdin gd gd_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMgdip gd gd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgdnpa gdn_b pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgdnpb gdn_b dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgdnna gdn_b pa gdn_x vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMgdnnb gdn_x dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMgdnin gdn gdn_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMgdnip gdn gdn_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- gated phases: the kit's and2_1 / and3_1 as written (a 0.42 um NAND and a 0.65 / 1.0 um inverter), then
+* the complement with the size of the inverter that integrator 1 or 2 used to make: inv_2 for tp_b, tn_b, xp_b,
+* xn_b (0.35 to 0.4 pF of PMOS gates each), inv_1 for tpe_b, tne_b, g1_b..g4_b, gd_b, gdn_b.
+* (Complements taken from the NANDs themselves, sized up to drive the PMOS gates, saved 32 more devices but
+* moved the switches' closing edges by up to 1.4 ns and the readings by 0.0008 FS: docs/notes/sim-devices.md.)
+XMtppa tpn pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtppb tpn ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpna tpn pb tp_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpnb tp_x ppb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpin tp tpn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtpip tp tpn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtpbn tp_b tp vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMtpbp tp_b tp vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMtpepa tpen pbe vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpepb tpen ppb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpena tpen pbe tpe_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpenb tpe_x ppb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtpein tpe tpen vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtpeip tpe tpen vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtpebn tpe_b tpe vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtpebp tpe_b tpe vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnpa tnn pb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnpb tnn ppbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnna tnn pb tn_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnnb tn_x ppbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnin tn tnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtnip tn tnn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnbn tn_b tn vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMtnbp tn_b tn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMtnepa tnen pbe vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnepb tnen ppbn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnena tnen pbe tne_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnenb tne_x ppbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtnein tne tnen vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtneip tne tnen vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtnebn tne_b tne vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMtnebp tne_b tne vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxppa xpn pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxppb xpn ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxpna xpn pa xp_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxpnb xp_x ppa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxpin xp xpn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMxpip xp xpn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxpbn xp_b xp vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMxpbp xp_b xp vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMxnpa xnn pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxnpb xnn ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxnna xnn pa xn_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxnnb xn_x ppan vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxnin xn xnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMxnip xn xnn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxnbn xn_b xn vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.283 as=0.283 pd=2.46 ps=2.46
+XMxnbp xn_b xn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.16 ps=3.16
+XMg1pa g1n pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg1pb g1n ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg1pc g1n d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg1na g1n pa g1_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg1nb g1_x ppa g1_y vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg1nc g1_y d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg1in g1 g1n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg1ip g1 g1n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1bn g1_b g1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg1bp g1_b g1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2pa g2n pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg2pb g2n ppa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg2pc g2n dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg2na g2n pa g2_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg2nb g2_x ppa g2_y vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg2nc g2_y dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg2in g2 g2n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg2ip g2 g2n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2bn g2_b g2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg2bp g2_b g2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3pa g3n pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg3pb g3n ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg3pc g3n dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg3na g3n pa g3_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg3nb g3_x ppan g3_y vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg3nc g3_y dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg3in g3 g3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg3ip g3 g3n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3bn g3_b g3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg3bp g3_b g3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg4pa g4n pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg4pb g4n ppan vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg4pc g4n d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg4na g4n pa g4_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg4nb g4_x ppan g4_y vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg4nc g4_y d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMg4in g4 g4n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg4ip g4 g4n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg4bn g4_b g4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMg4bp g4_b g4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdpa gdn pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdpb gdn d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdna gdn pa gd_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdnb gd_x d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdin gd gdn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdip gd gdn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdbn gd_b gd vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdbp gd_b gd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdnpa gdnn pa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdnpb gdnn dn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdnna gdnn pa gdn_x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdnnb gdn_x dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgdnin gdn gdnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdnip gdn gdnn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgdnbn gdn_b gdn vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMgdnbp gdn_b gdn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- strobes, reset, bitstream (D inverted)
 * the aligner's comparator evaluates while CLK8 is low (from mid-quarter) until lock, then rests: its job is
