@@ -59,3 +59,13 @@ about 49 transients of 27 us (readout 20, trim 28 at the looser tolerance, align
 held), about 700 CPU-minutes; the next step is
 a circuit that simulates faster (fewer devices in the integrators' gate drivers and the trim array's static
 decoding; fewer events per quarter), so that the trim bench can return to default tolerances.
+
+**Fewer devices (docs/notes/sim-devices.md).** The integrators' 21 complement inverters moved into npx_clkgen as
+one inverter a line for both integrators, npx_clkgen's 49 kit cells and npx_int1's trim decode written as static
+gates with the kit's sizes: 962 MOS instead of 1,024. One 27 us transient at tt (scratch decks rd4 and rd1,
+2026-12-21): 110,688 and 111,132 Newton iterations against 115,651 and 114,777, CPU 767 s and 830 s against
+799 s and 860 s (a heavier load on the second pair): about 4% measured, about 9% at equal load. Readings
+-0.20081 and 0.29553 against -0.20105 and 0.29645: the 1 mm reading moved by 0.0009 FS, more than the 0.0005
+FS allowed. Complements taken from the lines' NANDs (930 MOS) moved the switches' edges by up to 1.4 ns and ran
+no faster (more time points). .option itl4 = 30 changed nothing (the rejected steps are truncation-error
+rejections).
