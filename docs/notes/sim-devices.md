@@ -54,6 +54,24 @@ already vary from cycle to cycle (the RC non-overlap sections' slow ramps); the 
 two switch groups is 4.61 ns against 4.67 ns. pr and cmpclk move by under 0.02 ns. (These e3 figures are from
 the run before the gd/gdn net fix below; the lines compared do not touch gd or gdn.)
 
+At ss_cold (the same deck e3, 3 us, 2026-12-21): phase A periodic at 250 ns, P alternating, lock at 1126.8 ns;
+switch openings within +0.23 ns of before (sampling instants pae +0.03, pbe +0.01, tpe +0.06, tne +0.04 ns),
+closings 0.4 to 1.0 ns later, the smallest non-overlap gap 8.52 ns against 7.98 ns; 12,537 iterations against
+13,398. A 27 us run at ss_cold was not made in the time.
+
+**The trim bench at default tolerances** (a scratch copy of benches/trim.sp without difference_tolerance.inc, on
+the new netlists, tt, 2026-12-21): five runs, 347,457 iterations, 2,549 s of CPU (ref 772 s, raw 816 s, the
+trimmed run 19 s, the two 15.5 us span runs 471 s each); no-target reading -0.29437 (code 0), -0.29266 without
+C_FT, span (sinc3/16) 49.76%, residual 0.343% of span, die mark spread 0 uV. At the looser tolerance the
+same job costs about 1.6 times less (docs/notes/sim-speed.md): dropping difference_tolerance.inc adds about
+16 CPU-minutes a trim job at tt, about 150 over the bench's nine jobs (more at ss corners).
+
+**Estimate for the clean-clone CI** (41,153 s of ngspice CPU, 99 min on 8 cores, nearly all of it whole-circuit
+transients): with the 3 to 6% fewer iterations measured here (about 9% fewer CPU seconds at equal load), and
+the trim bench at default tolerances, about 41,153 x 0.91 + 9,000 x 0.91 = 45,600 s, about 110 min on 8 cores
+at the same packing (about 116 min if only the iteration cut counts): under the 120-minute landing limit, not
+near the 60-minute aim.
+
 **Tried, not used.**
 - Complements taken from the lines' NANDs themselves (sized up to drive the PMOS gates, X = the NAND
   inverted): 930 MOS, but the true lines then wait on the slow, heavily loaded complement. First sizing: switch
