@@ -28,9 +28,9 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 Xcg vdda 0 clk8 rst_n sgn d dn pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 gd gdn cmpclk aclk rsti bs
-+ npx_clkgen
++ pa_b pae_b pb_b pbe_b tp_b tpe_b tn_b tne_b xp_b xn_b g1_b g2_b g3_b g4_b gd_b gdn_b rsti_b npx_clkgen
 Xi1 vdda 0 prep pren drv prip vcmc t4 t3 t2 t1 t0 pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 rsti
-+ o1p o1n vcmc ib npx_int1
++ o1p o1n vcmc ib pa_b pae_b pb_b pbe_b tp_b tpe_b tn_b tne_b xp_b xn_b g1_b g2_b g3_b g4_b rsti_b npx_int1
 .option klu xmu=0.4
 * xmu = 0.4 damps the trapezoidal rule's ringing on the flops' nodes (benches/frontend.inc)
 .save v(o1p) v(o1n) v(pa) v(xi1.ip) v(xi1.in) v(rsti)

@@ -87,8 +87,28 @@ Vcc cmpclk 0 0
 Vtr tz 0 0
 
 Xdut vdd1 0 prep pren drv prip vcmc tz tz tz tz tz pa pae pb pbe pr prn tp tpe tn tne xp xn g1 g2 g3 g4 rsti
-+ o1p o1n vcmc ib1 npx_int1
-Xi2 vdd2 0 o1p o1n pa pb pbe gd gdn rsti o2p o2n vcmc ib2 npx_int2
++ o1p o1n vcmc ib1
++ pa_b pae_b pb_b pbe_b tp_b tpe_b tn_b tne_b xp_b xn_b g1_b g2_b g3_b g4_b rsti_b npx_int1
+Xi2 vdd2 0 o1p o1n pa pb pbe gd gdn rsti o2p o2n vcmc ib2 pa_b pb_b pbe_b gd_b gdn_b rsti_b
++ npx_int2
+* the phase lines' complements, as npx_clkgen gives them in pairs (npx_int1 and npx_int2 have no inverters)
+Bpa_b pa_b 0 V={vdd}-v(pa)
+Bpae_b pae_b 0 V={vdd}-v(pae)
+Bpb_b pb_b 0 V={vdd}-v(pb)
+Bpbe_b pbe_b 0 V={vdd}-v(pbe)
+Btp_b tp_b 0 V={vdd}-v(tp)
+Btpe_b tpe_b 0 V={vdd}-v(tpe)
+Btn_b tn_b 0 V={vdd}-v(tn)
+Btne_b tne_b 0 V={vdd}-v(tne)
+Bxp_b xp_b 0 V={vdd}-v(xp)
+Bxn_b xn_b 0 V={vdd}-v(xn)
+Bg1_b g1_b 0 V={vdd}-v(g1)
+Bg2_b g2_b 0 V={vdd}-v(g2)
+Bg3_b g3_b 0 V={vdd}-v(g3)
+Bg4_b g4_b 0 V={vdd}-v(g4)
+Bgd_b gd_b 0 V={vdd}-v(gd)
+Bgdn_b gdn_b 0 V={vdd}-v(gdn)
+Brsti_b rsti_b 0 V={vdd}-v(rsti)
 Xq vdd2 0 o2n o2p cmpclk dq dqn npx_comparator
 
 * ---- DC servos across the integrating capacitors (see the header) -----------------------------------------
