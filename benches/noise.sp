@@ -55,6 +55,11 @@ vpr prip pc 0
 Hi ni 0 vpr 1
 Xs pc vcmc pup pun npx_sensor pos=4
 Cvc vcmc 0 10n
+* the pads of prip, pup, pun and drv, as in benches/frontend.inc (the kit's analog pad: 1.061 pF)
+Cpad_prip prip 0 1.061p
+Cpad_pup pup 0 1.061p
+Cpad_pun pun 0 1.061p
+Cpad_drv drv 0 1.061p
 * the preamp as in its own bench's small-signal runs: reset released, phases static in phi_a, and the SC
 * CMFB's averaged model from each output to cmc (vcm - vbref in series with 1/(f C_S) = 1 Mohm,
 * benches/preamp.sp), which gives the operating point that the refresh makes
