@@ -6,7 +6,8 @@ Nowprox is a ratiometric eddy-current proximity front end for industrial positio
 samples the sense voltage at each current peak as its reference and the amplified pick-up coil voltage a
 quarter cycle later, so that its bitstream mean (the reading, -1 to +1) tracks target distance independent of
 drive amplitude. Every analog block is a hand-written ngspice netlist on the kit's devices; the phase logic
-is built from the kit's standard cells and a hand-written flip-flop (npx_dffr) on one shared clock driver.
+is hand-written static CMOS with the kit's gate sizes and a hand-written flip-flop (npx_dffr) on one shared clock
+driver; it hands the integrators each switch line with its complement.
 
 ## Block diagram
 
