@@ -39,17 +39,17 @@
 
 * ---- OTA and its choppers
 Xota vdda vssa ip in op on vcm ib pa pb npx_ota
-* Choppers w = 24: at w = 6 (1.9 kohm worst, ss_cold) the input pair's R_on made 27% of the OTA's input noise
-* power at ss_hot (9.3 nV/rtHz against 8) and the output pair's, against the load, slowed the transfer's
-* settling (docs/notes/ota-noise-chopper.md); the offset charge did not grow with the width (offset bench).
-Xci1 vdda vssa vgp ip pr prn npx_sw w=24        $ input chopper, straight
-Xci2 vdda vssa vgn in pr prn npx_sw w=24
-Xci3 vdda vssa vgp in prn pr npx_sw w=24       $ input chopper, crossed
-Xci4 vdda vssa vgn ip prn pr npx_sw w=24
-Xco1 vdda vssa op o1p pr prn npx_sw w=24        $ output chopper, straight
-Xco2 vdda vssa on o1n pr prn npx_sw w=24
-Xco3 vdda vssa op o1n prn pr npx_sw w=24       $ output chopper, crossed
-Xco4 vdda vssa on o1p prn pr npx_sw w=24
+* Choppers w = 6 (1.9 kohm worst, ss_cold). At w = 24 (lower R_on: less OTA input noise at ss_hot, faster
+* transfers in the ota bench) the whole circuit read 0 at 1 mm (an idle pattern, 1001 1001...): the
+* modulator lost its input (docs/notes/ota-chopper-width.md).
+Xci1 vdda vssa vgp ip pr prn npx_sw w=6        $ input chopper, straight
+Xci2 vdda vssa vgn in pr prn npx_sw w=6
+Xci3 vdda vssa vgp in prn pr npx_sw w=6       $ input chopper, crossed
+Xci4 vdda vssa vgn ip prn pr npx_sw w=6
+Xco1 vdda vssa op o1p pr prn npx_sw w=6        $ output chopper, straight
+Xco2 vdda vssa on o1n pr prn npx_sw w=6
+Xco3 vdda vssa op o1n prn pr npx_sw w=6       $ output chopper, crossed
+Xco4 vdda vssa on o1p prn pr npx_sw w=6
 
 * ---- integrating capacitors (outside the choppers) and their reset
 XCIp vgp o1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57    $ C_I1 = 4.0 pF (2 fF/um2, edge +0.15 um)
