@@ -20,4 +20,5 @@ int2_pm_deg 60.8 / 81.7 / 78.5 / 72.7, noise_nv 7.78 / 9.29 / 6.55 / 4.76, dc_ga
 
 With the tail later raised to 300 uA and the loads to 77/2 um (docs/notes/ota-noise-chopper.md), Rz 0.69/3.5 um
 and the choppers at w = 24 (benches/ota.sp, worktree, 2026-12-21): cm1_pm_deg 62.5 ss_cold, 69.7 ss_hot, 68.8
-tt, 52.7 ff_cold.
+tt, 52.7 ff_cold. The choppers then went back to w = 6 (docs/notes/ota-chopper-width.md); the clean-clone CI
+run of that tree gives the figures that stand.

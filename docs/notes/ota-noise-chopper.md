@@ -1,5 +1,10 @@
 # Integrator 1's OTA noise at ss_hot: 9.24 nV/rtHz against 8, with the choppers in series
 
+*Reverted: the choppers are back at w = 6 since the whole circuit read 0 with them at w = 24
+(docs/notes/ota-chopper-width.md); the figures below are the w = 24 runs of the OTA track. The 300 uA tail and
+the 77/2 loads stay. What the clean-clone CI run of the tree with w = 6 gives stands in signoff/pending and the
+README.*
+
 **Seen.** benches/ota.sp (.noise of integrator 1's OTA in its integrator, referred to the OTA's input at 1 MHz)
 read 9.24 nV/rtHz at ss_hot (7.73 ss_cold, 6.50 tt) against 8.
 

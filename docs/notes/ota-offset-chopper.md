@@ -1,5 +1,10 @@
 # Integrator 1's offset after chopping: 0.149% FS against 0.1
 
+*Reverted: the choppers are back at w = 6 since the whole circuit read 0 with them at w = 24
+(docs/notes/ota-chopper-width.md); the figures below are the w = 24 runs of the OTA track. The 300 uA tail and
+the 77/2 loads stay. What the clean-clone CI run of the tree with w = 6 gives stands in signoff/pending and the
+README.*
+
 **Seen.** The offset bench (integrator 1 with the phase logic, every input at zero, five mismatch samples at
 tt) read 0.133, 0.087, 0.091, 0.149 and 0.0005% FS with the choppers at w = 6.
 

@@ -26,5 +26,6 @@ No single Rz suits both slow corners, because 1/gm5 moves by about 1.5x between 
 
 **Fix (part).** Choppers w = 24, tail 300 uA (for noise, docs/notes/ota-noise-chopper.md) and Rz 0.69/3.5 um
 (about 2 kohm): 64.7 ns at ss_cold, 64.5 at ss_hot, 42.9 at tt, 27.7 at ff_cold (benches/ota.sp, 2026-12-21).
-Still open. What would close it: a zero resistor that tracks 1/gm5 over the corners (a triode MOS biased from a
+The choppers went back to w = 6 (docs/notes/ota-chopper-width.md): the clean-clone CI run of that tree gives
+the figures that stand (README, signoff/pending). Still open. What would close it: a zero resistor that tracks 1/gm5 over the corners (a triode MOS biased from a
 replica of m5), or less charge arriving at once (a series resistor ahead of C_S, which is another block's).
