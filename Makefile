@@ -5,7 +5,7 @@
 #   make sensor  regenerates sensor/npx_sensor.spice from the coil geometry
 #   make drift   held sweep, not in CI: readings at 1 mm and 4 mm at -40 and 125 C (stretch row drift, about an hour)
 #   make dcinject, make trimsearch   held benches, not in CI (signoff/pending: held_dcinject, held_trimsearch)
-#   make startup held, not in CI: the 4 mm reading after a supply ramp with no operating point (about an hour)
+#   make startup held, not in CI: the 4 mm reading after a supply ramp with no operating point (about half an hour)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -37,21 +37,21 @@ doc/design_review.rst; the project keeps its review table here, in docs/review.m
 ## Review of the first whole circuit (findings C1 to C13)
 
 Each finding of the review of the first whole circuit, with the test or run that covers it and its status.
-Figures name their run: **CI** is the clean-clone `.ci/run` of this tree (README, "Sign-off cost"); named bench
-runs are `signoff sim` runs of 2026-12-21.
+Figures name their run: **CI** is a clean-clone `.ci/run` named beside the figure (README, "Sign-off cost");
+named bench runs are `signoff sim` runs of 2026-12-21.
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| C1 | noise: the SNDR row out of reach as built | bench noise (.noise of bias, driver, sensor at 4 mm, preamp and C_S in track, carrier through 50 ohm; the alias sum over f_k = (2k+1) x 2 MHz, kT/C of C_S, C_REF, C_CTR and C_T and the OTA term at the corner's temperature, full scale at the sampler from the circuit, each block's share); project row noise_ceiling (snr_ceiling_db >= 75) at every corner; it replaces the row driver_noise | open, listed: SNR ceiling 51.6 dB (tt), 57.0 (ss_cold), 54.2 (ss_hot), 49.9 (ff_cold) against 75 (CI); the driver's coil-current noise is 87 to 99% of the in-band power; the driver's bias lines are filtered (+1.7 dB); levers outside the driver prototyped, not built (docs/notes/noise-ceiling.md; signoff/pending: noise_ceiling) |
+| C1 | noise: the SNDR row out of reach as built | bench noise (.noise of bias, driver, sensor at 4 mm, preamp and C_S in track, carrier through 50 ohm; the alias sum over f_k = (2k+1) x 2 MHz, kT/C of C_S, C_REF, C_CTR and C_T and the OTA term at the corner's temperature, full scale at the sampler from the circuit, each block's share); project row noise_ceiling (snr_ceiling_db >= 75) at every corner; it replaces the row driver_noise | open, listed: SNR ceiling 50.5 dB (tt), 55.3 (ss_cold), 52.5 (ss_hot), 49.6 (ff_cold) against 75 (CI of commit c978aef, with the pads); the driver's coil-current noise dominates; attempt 4, 266 pF of MIM at DRV, built on the branch h2-noise: 67.5 to 69.8 dB, not merged because its 28 to 44 deg of coil lag against a fixed CLK8 costs the plate-loss row at ss_hot or ff_cold (docs/notes/noise-ceiling.md, noise-cdrv-timing.md; signoff/pending: noise_ceiling) |
 | C2 | driver DC current under mismatch moves VCMC | VCMC from a class-AB buffer in npx_bias (bias bench: error at 0 and +-250 uA, output impedance, loop margin with the 10 nF); dcinject (row dc_injection); trim over five mismatch samples (trim_mismatch); every whole-circuit run prints the coil's DC current and VCMC at t = 0 (rows *_dc_t0, readout_vcmc_t0) | VCMC within 0.3 to 0.6 mV of vdd/2 with no load and within 4.0 mV sinking or sourcing 250 uA at every corner, loop margin 53 to 62 deg (bias bench, CI); 100 uA into DRV moves the 4 mm reading 0.014% FS (dcinject, CI, looser tolerance; now a held make target: signoff/pending held_dcinject); the coil's DC current at t = 0 under 1 uA in the nominal runs, but 281 and 332 uA in trim mismatch samples 4 and 5 (the driver's DC under mismatch: its DC servo was tried and not landed, docs/notes/driver-dc-servo.md); trim_mismatch: samples 1 and 3 refused and sample 2 at 103.8% of span at the trim bench's looser tolerance, which broke those runs (signoff/pending: ci_tolerance, trim_mismatch); samples 4 and 5 at 0.35% of span |
 | C3 | preamp CMFB continuous-time, not the specification's SC CMFB | npx_preamp's CMFB is switched-capacitor again, its operating point set in reset (rsti); preamp bench: CM error and both loops' margins at every corner, with switching | met: CM error 0.8 to 1.6 mV in steady switching, CMFB margin 122 to 142 deg, differential margin 74 to 77 deg at every corner (preamp bench, CI); the whole circuit's output CM within 6.3 mV of VCMC from the reset's release, settled before the first reading window (scratch run of the DC/CM track at tt) |
-| C4 | no wire loads, no pad capacitance | not built: only the preamp's phase and reset inverters carry estimated wire loads (5 fF) | open, listed (signoff/pending: wire_loads) |
-| C5 | OTA rows on an idealised integrator | ota bench on npx_int1 itself (npx_bias, its switches, choppers and capacitors; loops broken from the bench); no test source in a product cell (npx_ota, npx_preamp, npx_driver) | done: DC gain 78.8 (ss_hot) to 82.8 dB, integrator 1's margin 78.4 to 89.1 deg at every corner (ota bench on npx_int1, CI); the locked rows ota_gain and ota_phase_margin met on the schematic at ss_cold and ss_hot; the planted fault still caught (18.7 and 8.1 deg at ss_cold and ss_hot, the integrator track's run); settling and noise rows missed at the slow corners (signoff/pending: ota_settling, ota_noise) |
-| C6 | stability and start-up not all shown | rows for integrator 2's OTA loop (ota bench), the preamp's loop and CMFB (preamp bench), the driver's X loop (driver bench), the VCMC buffer's loop (bias bench); start-up from a supply ramp: npx_bias only | partly: integrator 2's loop 60.5 to 80.4 deg, integrator 1's CMFB 60.5 to 87.8 deg, stage 1's CM loop 38.1 deg at ss_cold and 38.2 at ff_cold against 45 (ota bench, CI; signoff/pending: ota_cm1_pm), preamp loops as C3, driver X loop 47.2 to 52.2 deg, VCMC buffer 53 to 62 deg; the whole-circuit start-up from a supply ramp not built (signoff/pending: startup_whole) |
-| C7 | the trim array never exercised | the sensor spreads C_FT over both pick-up ends from the geometry; trimsearch characterises the array through the netlist (end codes and the no-C_FT reference) and follows the datasheet's procedure; the trim bench prints one step's weight when the code is not 0 | done for the sensor and trimsearch (now a held make target, signoff/pending held_trimsearch): at default tolerances one step -0.169% FS, C_FT's shift +0.049% FS, code 0; each bit's own weight not printed (signoff/pending: trim_bit_weights); residual after trim 0.112 (tt), 0.149 (ss_cold), 0.279 (ss_hot), ff_cold not measured (its span runs broke at the looser tolerance) % of span (trim bench, CI) |
-| C8 | drive_step at ss_cold | C_S, C_CTR and C_REF track switches three times wider (sampling-path bench, docs/notes/switch-level-lag.md); readout's drive_step at every corner | open, listed: 0.53% of span at tt, 0.70 at ss_hot, 2.73 at ss_cold for the 0.8x step (README; signoff/pending: drive_step); the sampling path itself holds 0.016 to 0.057% (sampling bench, CI); the integrator track's earlier whole-circuit run at ss_cold gave 0.687, before the transfer switches, integrator 2's load and the sensor changed; the 0.8x shift at ss_cold is not traced |
+| C4 | no wire loads, no pad capacitance | the kit's analog-pad capacitance (1.061 pF, its Liberty) on prip, pup, pun and drv in the whole-circuit benches and the noise bench; only the preamp's phase and reset inverters carry estimated wire loads (5 fF) | partly: pads in the benches (readout at tt moved from 0.296 / -0.201 to 0.297 / -0.200, scratch runs of 2026-12-21; noise ceiling at tt 51.6 -> 50.5 dB); wire loads in the schematics not built (signoff/pending: wire_loads) |
+| C5 | OTA rows on an idealised integrator | ota bench on npx_int1 itself (npx_bias, its switches, choppers and capacitors; loops broken from the bench); no test source in a product cell (npx_ota, npx_preamp, npx_driver) | done: DC gain 76.9 (ss_hot) to 80.8 dB, integrator 1's margin 69.5 to 80.3 deg at every corner (CI of commit c978aef); the locked rows ota_gain and ota_phase_margin met at ss_cold and ss_hot; the planted fault caught; stage 1's CM loop 47.6 to 64.8 deg (loads 77/2); settling 63.3 ns at ss_cold and 65.3 at ss_hot, noise 8.95 nV/rtHz at ss_hot, offset 0.176% FS in sample 3 (signoff/pending: ota_settling, ota_noise, ota_offset); wider choppers (w = 24) made the whole circuit read 0 and were reverted (docs/notes/ota-chopper-width.md) |
+| C6 | stability and start-up not all shown | rows for integrator 2's OTA loop and stage 1's CM loop (ota bench), the preamp's loop and CMFB (preamp bench), the driver's X loop (driver bench), the VCMC buffer's loop (bias bench); start-up: npx_bias from three ramps (bias bench), the whole circuit from a supply ramp with no operating point (benches/startup.sp, held: make startup) | partly: integrator 2's loop 68.8 to 79.7 deg, stage 1's CM loop 47.6 to 64.8, integrator 1's CMFB 53.0 to 72.9, driver X loop 47.2 to 52.2, VCMC buffer 53 to 62 (CI of commit c978aef); the whole-circuit start-up fails at tt: the driver starts 30 to 40 us after the ramp with up to 1.5 mA of DC in the coil, and no lock after RST_N's release (make startup, 2026-12-21; docs/notes/startup-whole.md; signoff/pending: held_startup) |
+| C7 | the trim array never exercised | the sensor spreads C_FT over both pick-up ends from the geometry; trimsearch characterises the array through the netlist (end codes and the no-C_FT reference) and follows the datasheet's procedure; the trim bench prints one step's weight when the code is not 0 | done for the sensor and trimsearch (held make target, signoff/pending held_trimsearch): one step -0.169% FS, C_FT's shift +0.049% FS, code 0; each bit's own weight not printed (signoff/pending: trim_bit_weights); residual after trim 0.462 (tt), 0.529 (ss_cold), 0.454 (ss_hot), 2.87 (ff_cold, missed) % of span; mismatch samples 0.197 to 0.564, and 5.319 in sample 5, whose coil carries 332 uA of DC (CI of commit c978aef; signoff/pending: trim, trim_mismatch) |
+| C8 | drive_step at ss_cold | C_S, C_CTR and C_REF track switches three times wider (sampling-path bench, docs/notes/switch-level-lag.md); readout's drive_step at every corner | met: drive step 0.70 (tt), 0.72 (ss_cold), 0.96 (ss_hot), 0.59 (ff_cold) % of span (CI of commit c978aef); why the earlier CI run's 2.73 at ss_cold went is not traced: this tree differs from that one in the OTA (stage-1 loads, tail, Miller resistor), the phase logic's gates and the pads (the OTA track's own ss_cold check had run on a modulator that read 0: docs/notes/ota-chopper-width.md) |
 | C9 | plate-loss term leaks at ss_cold | readout runs the 1 mm case again with the plate's resistance doubled (row plate_loss at every corner) | met: 0.018% FS at tt, 0.098 at ss_cold, 0.275 at ss_hot, 0.000 at ff_cold (README; row plate_loss <= 0.4) |
-| C10 | sign-off cost | fewer transients (plate loss folded into readout, align by phase state, drift held), the phase generator's flops on a shared clock, jobs at four times the cores; .ci/run prints wall time and ngspice CPU time (docs/notes/sim-speed.md) | open, listed: the sign-off is about 90 minutes on 8 cores here against the 60-minute aim (README, "Sign-off cost"); looser tolerances in the trim bench move readings 0.005 to 0.009 FS and broke some of its runs (signoff/pending: ci_time, ci_tolerance, held_dcinject, held_trimsearch) |
-| C11 | switching kicks and slewing | the OTA's settling to 0.05% measured on npx_int1 itself through a real C_S transfer (ota bench, row ota_settling); the preamp's CM kicks with switching (preamp bench, rows preamp_cmfb_ring, preamp_cmfb_ring_sc); the reconnection kick's residual at C_S's opening is not printed yet | open, listed: settling 73.3 ns at ss_cold and 67.3 at ss_hot against 50 (ota bench runs of 2026-12-21; signoff/pending: ota_settling, kick_residual) |
+| C10 | sign-off cost | fewer transients (plate loss folded into readout, align by phase state, drift held), the phase generator's flops on a shared clock, jobs at four times the cores; .ci/run prints wall time and ngspice CPU time (docs/notes/sim-speed.md) | open, listed: 83 min 0 s and 36,359 s of ngspice CPU (CI of commit c978aef) against the 60-minute aim; the phase logic as hand-written gates gave about 4% (docs/notes/sim-devices.md); looser tolerances stay in the trim bench only (signoff/pending: ci_time, ci_tolerance, held_dcinject, held_trimsearch, held_startup) |
+| C11 | switching kicks and slewing | the OTA's settling to 0.05% measured on npx_int1 itself through a real C_S transfer (ota bench, row ota_settling); the preamp's CM kicks with switching (preamp bench, rows preamp_cmfb_ring, preamp_cmfb_ring_sc); the reconnection kick's residual at C_S's opening is not printed yet | open, listed: settling 63.3 ns at ss_cold and 65.3 at ss_hot against 50 (CI of commit c978aef; signoff/pending: ota_settling); the kick's residual at C_S's opening not printed (signoff/pending: kick_residual); at tt the reconnection switches close 7.3 ns after C_S's top plate opens (a short scratch run, 2026-12-21) |
 | C12 | feedthrough table extrapolated | the datasheet's table is generated (docs/trimtable.py) from the trimsearch characterisation run: the reading at both end codes and without C_FT, each the mean of two sinc3/32 outputs | fixed: one step -0.169% FS, the sensor's 9.5 pF shifts the reading +0.049% FS at code 0 (trimsearch run at tt of 2026-12-21); code 0 up to 16.5 pF, +1 above |
 | C13 | records | the empty root file removed; the README's drift figure from a complete held run (make drift) or none; the pending reason on R_S's noise gone with the row driver_noise; bias_startup_off: the bench no longer states its own limit (its text and the row agree on the row's 0.25 V, far below the injector's |V_T|; 0.04 to 0.17 V over the corners in the CI run) | mended |
