@@ -91,7 +91,9 @@ Xdut vdd1 0 prep pren drv prip vcmc tz tz tz tz tz pa pae pb pbe pr prn tp tpe t
 + pa_b pae_b pb_b pbe_b tp_b tpe_b tn_b tne_b xp_b xn_b g1_b g2_b g3_b g4_b rsti_b npx_int1
 Xi2 vdd2 0 o1p o1n pa pb pbe gd gdn rsti o2p o2n vcmc ib2 pa_b pb_b pbe_b gd_b gdn_b rsti_b
 + npx_int2
-* the phase lines' complements, as npx_clkgen gives them in pairs (npx_int1 and npx_int2 have no inverters)
+* the phase lines' complements, as npx_clkgen gives them in pairs (npx_int1 and npx_int2 have no inverters).
+* Ideal here, like the phases themselves: no inverter delay between X and X_b, so this bench does not see the
+* complements' skew; the whole-circuit benches do (a skew that kills the loop shows there: ota-chopper-width.md).
 Bpa_b pa_b 0 V={vdd}-v(pa)
 Bpae_b pae_b 0 V={vdd}-v(pae)
 Bpb_b pb_b 0 V={vdd}-v(pb)
