@@ -10,7 +10,9 @@ prestart: npx_preamp's start-up from a supply ramp with no operating point, fed 
 *   startup_err_pct: the largest |I_pre - I_pre,op| / I_pre,op over the ramps, I_pre averaged over the last
 *     5 us of each run (a preamp left in its zero-current state reads about 40 to 45%);
 *   startup_vbp_err_mv: the largest |vbp - vbp,op| (the PMOS reference gate) at the same time;
-*   startup_us: the longest time from the ramp's end until I_pre stays within 2% of its operating point's.
+*   startup_us: the longest time from the ramp's end until I_pre stays within 2% of its operating point's;
+*   startup_su_v: the largest V(su) at the same time, the gate of the start-up device XMSU3 (off: far below
+*     its threshold).
 .param tr=1n
 Vdd vdda 0 dc {vdd} pwl(0 0 {tr} {vdd})
 Vmp vdda vddp 0
@@ -26,7 +28,7 @@ Clb pren 0 3.5p
 Xp vddp 0 pup pun prep pren vcmc ib 0 vdda vdda npx_preamp
 .control
 set num_threads=1
-save vdda vmp#branch xp.vbp
+save vdda vmp#branch xp.vbp xp.su
 op
 * results are kept in shell variables: each analysis makes a new plot
 let iop = i(vmp)
@@ -38,6 +40,7 @@ echo "operating point: I_pre = $&iopm mA, vbp = $&vbpop V"
 set errmax = 0
 set vbpmax = 0
 set tsmax = 0
+set sumax = 0
 foreach t 1e-7 2e-5 1e-4
   alterparam tr=$t
   reset
@@ -48,6 +51,7 @@ foreach t 1e-7 2e-5 1e-4
   tran 20n $tstopv 0 100n uic
   meas tran iend avg vmp#branch from=$tfromv to=$tstopv
   meas tran vbpend avg xp.vbp from=$tfromv to=$tstopv
+  meas tran suend avg xp.su from=$tfromv to=$tstopv
   let err = 100*abs(iend/$iopv - 1)
   let vbe = 1000*abs(vbpend - $vbpopv)
   * settling: the last time after the ramp that I_pre is more than 2% off its operating point's (a preamp that
@@ -59,16 +63,19 @@ foreach t 1e-7 2e-5 1e-4
     let tset = 0
   end
   let iendm = iend*1000
-  echo "ramp $t s: I_pre = $&iendm mA ($&err % off), vbp off by $&vbe mV, within 2% from $&tset us after the ramp"
+  echo "ramp $t s: I_pre = $&iendm mA ($&err % off), vbp off by $&vbe mV, within 2% from $&tset us after the ramp, su at $&suend V"
   let m = max($errmax, err)
   set errmax = "$&m"
   let m = max($vbpmax, vbe)
   set vbpmax = "$&m"
   let m = max($tsmax, tset)
   set tsmax = "$&m"
+  let m = max($sumax, suend)
+  set sumax = "$&m"
 end
 echo "startup_err_pct = $errmax"
 echo "startup_vbp_err_mv = $vbpmax"
 echo "startup_us = $tsmax"
+echo "startup_su_v = $sumax"
 .endc
 .end

@@ -87,6 +87,18 @@ XRN3 zn3 vssa vssa sky130_fd_pr__res_high_po w=0.69 l=70
 XMN1 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XMP4 vbpc vbpc yp4 vdda sky130_fd_pr__pfet_01v8_lvt w=57.1 l=0.5 nf=6 ad=8.3 as=9.6 pd=64 ps=74
 XRP4 vdda yp4 vssa sky130_fd_pr__res_high_po w=0.69 l=50
+* Start-up of the cascode bias (docs/notes/preamp-bias-startup.md). The loop XMC1, XMN0, XMN1, XMP4 has a
+* second state that carries no current: vbpc at vdda turns every reference cascode off, so ib's PTAT core
+* cannot reach vbp, vbn stays at 0 V and XMN1 never pulls vbpc down. su is held high by a weak pull-up while
+* vbn is at 0 V and then XMSU3 pulls vbpc down, turning the cascodes on whatever current flows; once the
+* tail reference conducts, XMSU2 (a tail finger's copy on vbn, I_b) pulls su to vssa and XMSU3 is off
+* (V_GS = 0): the start-up carries the pull-up's current only, under 1 uA.
+XMSU1a su vssa su1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ weak pull-up: three
+XMSU1b su1 vssa su2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ L = 20 um in series,
+XMSU1c su2 vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ < 1 uA at ff_cold
+XMSU2 su vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ copy of a tail finger: I_b >> pull-up
+XMSU3 vbpc su vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ pulls vbpc down while su is high
+XCSU su vdda sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                            $ 50 fF: su follows a fast ramp up
 
 * ---- OTA: folded cascode, NMOS input ----------------------------------------------------------
 * tail: 98 fingers (1.22 mA at 27 C), at V_DS down to 0.23 V (ss_cold): 48 for each input device, two
