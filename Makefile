@@ -5,7 +5,8 @@
 #   make sensor  regenerates sensor/npx_sensor.spice from the coil geometry
 #   make drift   held sweep, not in CI: readings at 1 mm and 4 mm at -40 and 125 C (stretch row drift, about an hour)
 #   make dcinject, make trimsearch   held benches, not in CI (signoff/pending: held_dcinject, held_trimsearch)
-#   make startup held, not in CI: the 4 mm reading after a supply ramp with no operating point (about half an hour)
+#   make startup held, not in CI: readings at 1 mm and 4 mm after a supply ramp with no operating point, at every
+#                corner (four ngspice runs a corner, all sixteen at once)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -35,8 +36,11 @@ dcinject:
 trimsearch:
 	signoff sim held/nowprox-held.toml trimsearch --corner tt
 
+# four corners side by side, each in its own folder (four ngspice runs each: 16 runs on the machine's cores)
 startup:
-	signoff sim held/nowprox-held.toml startup --corner tt
+	@mkdir -p build/startup; for c in tt ss_cold ss_hot ff_cold; do \
+	  signoff sim held/nowprox-held.toml startup --corner $$c --out build/startup/$$c > build/startup-$$c.log 2>&1 & \
+	done; wait; for c in tt ss_cold ss_hot ff_cold; do cat build/startup-$$c.log; done
 
 lock:
 	signoff lock

@@ -14,7 +14,7 @@ import sys
 T = 125e-9          # CLK8 period
 T0 = 1e-9           # first rising edge starts here (the driver's delay at tt): edges at k T + T0
 TR = 0.2e-9         # rise and fall time
-T_END = 55e-6       # longer than the longest whole-circuit transient (dcinject, 51 us)
+T_END = 180e-6      # longer than the longest whole-circuit transient (startup's ramp runs, 178 us)
 
 
 def main():

@@ -20,37 +20,17 @@ and |code - committed|, the committed code being that of benches/trim.sp.
 """
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import bitstream as bsm  # noqa: E402
+from spicerun import env, frontend, ngspice  # noqa: E402
 
 NOUT = 2            # sinc3/32 outputs averaged per run: 36 us of transient
 T_STOP = "36u"
 ENDS = 15           # the array's end codes
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise SystemExit(f"{name} is not set: run this through signoff")
-    return v
-
-
-def ngspice(deck_text, name):
-    d = env("SIGNOFF_DIR")
-    path = os.path.join(d, name + ".sp")
-    with open(path, "w") as fh:
-        fh.write(deck_text)
-    run = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
-    with open(os.path.join(d, name + ".log"), "w") as fh:
-        fh.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", run.stdout, re.M):
-        raise SystemExit(f"ngspice failed on {name}: see {name}.log")
-    return run.stdout
 
 
 def datasheet_table():
@@ -104,13 +84,6 @@ def measure_cft():
     if not m:
         raise SystemExit("the LCR measurement printed no capacitance")
     return abs(float(m.group(1)))
-
-
-def frontend():
-    """benches/frontend.inc with its relative includes made absolute (the deck runs in $SIGNOFF_DIR)."""
-    fe = open(os.path.join(HERE, "frontend.inc")).read()
-    return re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + (m.group(2) if os.path.isabs(m.group(2))
-                  else os.path.normpath(os.path.join(HERE, m.group(2)))), fe, flags=re.M)
 
 
 def readings(cft_pf):

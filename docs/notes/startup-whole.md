@@ -1,34 +1,56 @@
 # Start-up of the whole circuit from a supply ramp (first review C6)
 
-**Failure.** benches/startup.sp (make startup; held/nowprox-held.toml) starts npx_afe with the sensor at 4 mm from
-every node at 0 V (uic, no operating point), the supply ramping from 0 to 1.8 V in 10 us, the carrier and CLK8
-running from t = 0, RST_N released at 60 us. In its run at tt (scratch configuration on commit 6d45b76 plus the
-start-up bench, 2026-12-21), read from the run's waveforms:
-- the driver stays off after the ramp: the coil current's peak-to-peak is 5 to 7 uA up to 30 us; the drive
-  starts between 30 and 40 us;
-- then the coil carries a DC current of 1.49 mA (mean over 1 us at 40 us), 0.64 mA at 50 us, 0.31 mA at 59 us,
-  0.10 mA at 70 us and 11 uA at 86 us, on top of a 1.7 to 1.9 mA peak-to-peak drive: the driver's DC state
-  settles over some 40 us;
-- VCMC overshoots to 1.011 V at 15 to 20 us and settles to 0.891 to 0.892 V from 50 us;
-- after RST_N's release at 60 us, phase A never ran and the integrators' reset never cleared up to 87 us: no
-  reading (the post script stops on "phase A did not run after lock").
-A shorter run (release at 15 us, 19 us long, same configuration) showed the same dead driver (v_R peak-to-peak
-3 to 4 mV against about 400 mV); there phase A ran after the release but the aligner, whose comparator sees the
-sign of v_R, never locked.
+**Bench.** benches/startup.py (make startup; held/nowprox-held.toml, rows startup_*): four whole-circuit runs a
+corner, side by side. The plate at 1 mm and at 4 mm from the operating point, as the readout bench runs them;
+and the same from every node at 0 V (uic, no operating point), the supply ramping from 0 V to vdd in 1 us, the
+carrier and CLK8 running from t = 0, RST_N released 150 us after the ramp. A power-up that leaves a block in a
+false state reads far from the operating point's run.
 
-**Cause.** Not shown by a run yet; the likely one, read from spice/npx_driver.spice: the driver's filtered bias
-and gate lines start from 0 V through large resistors. Its mirrors' gate line ibf is ib through 1 Mohm into 9.8 pF
-(about 10 us), gp's sources and the error amp's load share pbwf (1 Mohm, 9.8 pF), A's PMOS gate vrf is vr through
-200 kohm into 9.8 pF (2 us), and the composites' signal gates ga and gb take their DC through 3 Mohm into the 1.8
-plus 3.2 pF of their coupling and shunt capacitors (about 15 us). Every current in the driver scales with ibf, so
-the drive comes up some three of its time constants after the bias core (30 us; seen: 30 to 40 us), and while ga
-and gb still settle, I_A and I_B differ and the outputs carry DC (seen: the coil's DC falls by e about every 11 to
-15 us). The aligner's failure to lock after the release at 60 us, with the drive running, is not explained by this
-(in the short run, released at 15 us, phase A ran after the release); the phase logic's state after a ramp with
-RST_N low is the other suspect. The bias core and VCMC start on their own (bias bench: within 5 mV of vdda/2
-about 50 us after a fast ramp at ss_cold).
+**Failures seen, with their causes and fixes.**
+1. *No reading after the release.* The earlier bench (benches/startup.sp, 10 us ramp, RST_N at 60 us, runs of
+   87 us, tt, 2026-12-21) saw phase A never run after the release. Cause: the bench's CLK8 source,
+   benches/clk8.inc, listed its edges up to 55 us only, so the phase logic had no clock after the release (read
+   from the generator, benches/clk8.py). Fix: the generator writes CLK8 to 180 us, and startup.py refuses a run
+   that outlasts it.
+2. *The driver starts late and carries DC.* At tt the drive started 30 to 40 us after the 10 us ramp, and the
+   coil then carried 1.49 mA of DC decaying to 11 uA by 86 us (same runs); at ss_cold, driver and bias alone
+   after a 1 us ramp, -31 uA at 100 us and -6 uA at 150 us (scratch run, 2026-12-22). Cause: the driver's
+   filtered bias and gate lines charge through 0.2 to 3 Mohm (spice/npx_driver.spice). Not changed in the
+   circuit: the bench releases RST_N 150 us after the ramp, the power-up time that the datasheet is to give,
+   and row startup_coil_dc holds the coil's DC at the release.
+3. *The preamp's cascode bias does not start at -40 C.* docs/notes/preamp-bias-startup.md.
+4. *The integrators' OTAs stay dead through the reset at ss_cold.* With the preamp mended, make startup at
+   ss_cold (2026-12-22, on commit 077e508 with this bench) read 0.2736 against 0.4201 at 1 mm and -0.0798
+   against -0.0266 at 4 mm: 0.147 FS, 33% of the span, against the row's 0.01 FS. tt, ss_hot and ff_cold read
+   as from the operating point. Every node's mean over 1 us with RST_N low, 149 to 150 us after the ramp,
+   against the operating point's (scratch run at ss_cold): in both integrators the OTA's CMFB node at 0 V
+   (0.59 V from the operating point), outputs and inputs at 0.25 to 0.27 V (0.815 V), stage 1's outputs at
+   1.29 V (0.68 V). Cause: the reset shorts C_I, so each OTA is a unity-gain follower whose inputs are its own
+   outputs. From 0 V its NMOS pair is off, stage 1 carries no current, its loads hold the stage-2 PMOS gates
+   near vdda, and the CMFB, which asks for a higher output, has no device to raise it: a state with no current
+   that only leakage leaves, which it does at 27 C and not at -40 C. After the release the capacitors'
+   transfers lift the summing nodes over many cycles, and the first reading is off. Fix found, not landed:
+   while rsti is high, tie the summing nodes to vcm as well (a w = 0.5 npx_sw each, after the cells' other
+   devices: Xrs3/Xrs4 in npx_int1 and Xr3/Xr4 in npx_int2), which sets the follower's input common mode
+   whatever the ramp left. The same scratch run 20 us after the ramp: both integrators' outputs at VCMC. make
+   startup's bench with it (signoff sim, 2026-12-22): ss_cold 0.4210 and -0.0252 against 0.4193 and -0.0263
+   (startup_shift 0.0018 FS, span 44.6% both ways), ff_cold 0.0801 and -0.5100 against 0.0783 and -0.5137
+   (0.0037 FS), coil DC at the release 5.5 and 2.4 uA, VCMC 3.6 and 8.4 mV off. The drive step on that tree
+   (the readout's three 4 mm runs, scratch): 0.00311 FS at ss_cold, 0.00336 at ss_hot, 0.00348 at ff_cold; at
+   tt the 0.8x run lost the phase logic's count to a numerical flip of its flops
+   (docs/notes/clkgen-newton-flip.md). The change waits for a CI run with that flip mended.
 
-**Fix.** Open (signoff/pending: held_startup): precharge the driver's filtered lines while RST_N is low (a switch
-across each long resistor, or a datasheet start-up time of some 100 us before RST_N's release), find why the
-aligner did not lock, then run make startup again. The bench and its rows (startup_shift, startup_coil_dc, startup_vcmc) are in the held
-configuration; a start-up run costs about four 27 us transients, too much for CI as it stands.
+**Results on this tree** (preamp mended, integrators' reset as before; make startup's bench, signoff sim at each
+corner, 2026-12-22), readings in FS, from the operating point / after the ramp:
+
+| corner | 1 mm | 4 mm | span % FS | startup_shift (FS) | lock after release (ns) | coil DC at release (uA) | VCMC off (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2954 / 0.2888 | -0.2008 / -0.1995 | 49.6 / 48.8 | 0.0066 | 626.6 | 2.58 | 6.86 |
+| ss_cold | 0.4201 / 0.2736 | -0.0266 / -0.0798 | 44.7 / 35.3 | 0.1466 (open) | | 5.43 | 3.58 |
+| ss_hot | 0.4664 / 0.4683 | 0.0513 / 0.0530 | 41.5 / 41.5 | 0.0019 | | | |
+| ff_cold | 0.0781 / 0.0809 | -0.5137 / -0.5106 | 59.2 / 59.1 | 0.0031 | | | |
+
+Blank cells: those runs' printed figures were not kept.
+
+The bench costs four whole-circuit runs a corner, two of them 178 us long (6.6 times the readout's 27 us): it
+stays out of CI (signoff/pending: held_startup).
