@@ -75,9 +75,11 @@ trim residual 0.564, 0.446, 0.224, 0.197 and 5.319% of span (limit 1); the coil'
 142, 281 and 332 uA in samples 1, 4 and 5 (the driver's DC under mismatch; its DC servo was tried and not
 landed). Aligner (CI): lock within 797 ns of RST_N's release in each of the four quarters, phase spread 0.38 ns,
 no sampling instant off its peak, sign or zero crossing. Held runs: drift 1074 ppm of span per C (make drift on
-commit a38b23a, before the later circuit merges; stretch row 50); start-up from a supply ramp fails (make startup
-at tt, docs/notes/startup-whole.md); dcinject and trimsearch in signoff/pending (held_dcinject,
-held_trimsearch).
+commit a38b23a, before the later circuit merges; stretch row 50); start-up from a 1 us supply ramp with no operating point (make
+startup, 2026-12-22): the readings come within 0.007 FS of the operating point's at tt, ss_hot and ff_cold,
+and 0.147 FS off at ss_cold, where both integrators' OTAs stay without current through the reset
+(signoff/pending: held_startup; docs/notes/startup-whole.md); dcinject and trimsearch in signoff/pending
+(held_dcinject, held_trimsearch).
 
 ## Two commands
 
@@ -99,7 +101,7 @@ Held sweeps, too long for CI (the specification's "longer sweeps are make target
 `held/nowprox-held.toml`, which adds their benches to the sign-off configuration:
 
     make drift    # readings at 1 mm and 4 mm at -40 and 125 C (the stretch row drift), about an hour
-    make startup  # the 4 mm reading after a supply ramp with no operating point (first review C6), about half an hour
+    make startup  # readings at 1 mm and 4 mm after a 1 us supply ramp with no operating point, every corner (first review C6)
 
 ## Sign-off cost
 

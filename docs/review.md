@@ -55,3 +55,9 @@ named bench runs are `signoff sim` runs of 2026-12-21.
 | C11 | switching kicks and slewing | the OTA's settling to 0.05% measured on npx_int1 itself through a real C_S transfer (ota bench, row ota_settling); the preamp's CM kicks with switching (preamp bench, rows preamp_cmfb_ring, preamp_cmfb_ring_sc); the reconnection kick's residual at C_S's opening is not printed yet | open, listed: settling 63.3 ns at ss_cold and 65.3 at ss_hot against 50 (CI of commit c978aef; signoff/pending: ota_settling); the kick's residual at C_S's opening not printed (signoff/pending: kick_residual); at tt the reconnection switches close 7.3 ns after C_S's top plate opens (a short scratch run, 2026-12-21) |
 | C12 | feedthrough table extrapolated | the datasheet's table is generated (docs/trimtable.py) from the trimsearch characterisation run: the reading at both end codes and without C_FT, each the mean of two sinc3/32 outputs | fixed: one step -0.169% FS, the sensor's 9.5 pF shifts the reading +0.049% FS at code 0 (trimsearch run at tt of 2026-12-21); code 0 up to 16.5 pF, +1 above |
 | C13 | records | the empty root file removed; the README's drift figure from a complete held run (make drift) or none; the pending reason on R_S's noise gone with the row driver_noise; bias_startup_off: the bench no longer states its own limit (its text and the row agree on the row's 0.25 V, far below the injector's |V_T|; 0.04 to 0.17 V over the corners in the CI run) | mended |
+
+## Faults filed as issues
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| I12 | the preamp's cascode bias and the integrators' OTAs start without current at -40 C | prestart bench (rows preamp_startup, preamp_startup_off); make startup (rows startup_*) | preamp mended; integrators open at ss_cold (signoff/pending: held_startup) |
