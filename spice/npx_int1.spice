@@ -26,7 +26,7 @@
 * Chopping (R9): the OTA sits between two choppers switched by P (pr/prn), which change only in the gap
 * after QA; the integrating capacitors are outside them, so the OTA's offset charge alternates in sign each
 * cycle and lands at f_s/2, a zero of sinc3.
-* Reset: rsti shorts each C_I1 until the phase aligner has locked.
+* Reset: rsti shorts each C_I1 and ties the summing nodes to vcm until the phase aligner has locked.
 *
 * Pins: trim4 = sign, trim3..trim0 = magnitude (sign-magnitude code t = (1 - 2 trim4) x trim[3:0]).
 .subckt npx_int1 vdda vssa prep pren drv prip vcmc trim4 trim3 trim2 trim1 trim0
@@ -235,4 +235,12 @@ Xkt3 vdda vssa vgtp vgp tn tn_b npx_sw w=1
 Xkt4 vdda vssa vgtn vgn tn tn_b npx_sw w=1
 Xkt5 vdda vssa vgtp vgn tp tp_b npx_sw w=1
 Xkt6 vdda vssa vgtn vgp tp tp_b npx_sw w=1
+* ---- the reset's input common mode: with C_I1 shorted (Xrs1) the OTA is a unity-gain follower, and a follower
+* whose outputs start near 0 V (a supply ramp with no operating point) holds its own NMOS pair off: at ss_cold
+* no current flows, the CMFB sits at 0 V and the outputs stay near 0.26 V through the reset, and the readings
+* after the release were off (docs/notes/startup-whole.md). While rsti is high the summing nodes are also tied
+* to vcm, which sets the follower's input common mode whatever state the supply ramp left; in the running
+* follower they carry only its offset's current. w = 0.5, the smallest switch of the integrators.
+Xrs3 vdda vssa vgp vcm rsti rsti_b npx_sw w=0.5
+Xrs4 vdda vssa vgn vcm rsti rsti_b npx_sw w=0.5
 .ends npx_int1
