@@ -14,8 +14,7 @@ also a solution of the trapezoidal step's equations, and Newton can land there. 
 did not reject the step: a flop node holds a few femtocoulombs, under ngspice's charge tolerance (chgtol,
 1e-14 C by default), so its change does not count. Silicon has no time step; the flops' inputs did not move.
 
-**Fix tried, not landed.** The same run to 19 us with `.option chgtol=1e-15` (scratch, 2026-12-22): no
-flip, lock held; 115,349 Newton iterations and 301 s against 76,494 and 221 s without it (1.5 and 1.36 times),
-which would take CI from about 65 to about 90 minutes. It changes every whole-circuit trajectory, so every
-reading must be run again with it; that, and the reset change it guards, wait for a CI run of their own
-(signoff/pending: held_startup).
+**Fix.** benches/frontend.inc sets `.option chgtol=1e-15`. The same run to 19 us with it (scratch,
+2026-12-22): no flip, lock held; 115,349 Newton iterations and 301 s against 76,494 and 221 s without it (1.5
+and 1.36 times). In the clean-clone CI run of commit 7724936 every whole-circuit run read, the 0.8x run at tt
+among them (-0.1992 FS at 4 mm). Its cost against the tree without it: README, "Sign-off cost".

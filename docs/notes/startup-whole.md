@@ -29,28 +29,25 @@ false state reads far from the operating point's run.
    outputs. From 0 V its NMOS pair is off, stage 1 carries no current, its loads hold the stage-2 PMOS gates
    near vdda, and the CMFB, which asks for a higher output, has no device to raise it: a state with no current
    that only leakage leaves, which it does at 27 C and not at -40 C. After the release the capacitors'
-   transfers lift the summing nodes over many cycles, and the first reading is off. Fix found, not landed:
-   while rsti is high, tie the summing nodes to vcm as well (a w = 0.5 npx_sw each, after the cells' other
-   devices: Xrs3/Xrs4 in npx_int1 and Xr3/Xr4 in npx_int2), which sets the follower's input common mode
-   whatever the ramp left. The same scratch run 20 us after the ramp: both integrators' outputs at VCMC. make
-   startup's bench with it (signoff sim, 2026-12-22): ss_cold 0.4210 and -0.0252 against 0.4193 and -0.0263
-   (startup_shift 0.0018 FS, span 44.6% both ways), ff_cold 0.0801 and -0.5100 against 0.0783 and -0.5137
-   (0.0037 FS), coil DC at the release 5.5 and 2.4 uA, VCMC 3.6 and 8.4 mV off. The drive step on that tree
-   (the readout's three 4 mm runs, scratch): 0.00311 FS at ss_cold, 0.00336 at ss_hot, 0.00348 at ff_cold; at
-   tt the 0.8x run lost the phase logic's count to a numerical flip of its flops
-   (docs/notes/clkgen-newton-flip.md). The change waits for a CI run with that flip mended.
+   transfers lift the summing nodes over many cycles, and the first reading is off. Fix: while rsti is high, the summing
+   nodes are also tied to vcm (a w = 0.5 npx_sw each, after the cells' other devices: Xrs3/Xrs4 in npx_int1,
+   Xr3/Xr4 in npx_int2), which sets the follower's input common mode whatever the ramp left; the running
+   follower drives them only with its offset. The same scratch run 20 us after the ramp: both integrators'
+   outputs at VCMC. On the first tree with it, one readout run at tt lost the phase logic's count to a
+   numerical flip of its flops, mended by a tighter charge tolerance (docs/notes/clkgen-newton-flip.md).
 
-**Results on this tree** (preamp mended, integrators' reset as before; make startup's bench, signoff sim at each
-corner, 2026-12-22), readings in FS, from the operating point / after the ramp:
+**Results** (make startup's bench, signoff sim, 2026-12-22; readings in FS, from the operating point / after
+the ramp). This tree, both fixes and chgtol 1e-15:
 
 | corner | 1 mm | 4 mm | span % FS | startup_shift (FS) | lock after release (ns) | coil DC at release (uA) | VCMC off (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2954 / 0.2888 | -0.2008 / -0.1995 | 49.6 / 48.8 | 0.0066 | 626.6 | 2.58 | 6.86 |
-| ss_cold | 0.4201 / 0.2736 | -0.0266 / -0.0798 | 44.7 / 35.3 | 0.1466 (open) | | 5.43 | 3.58 |
-| ss_hot | 0.4664 / 0.4683 | 0.0513 / 0.0530 | 41.5 / 41.5 | 0.0019 | | | |
-| ff_cold | 0.0781 / 0.0809 | -0.5137 / -0.5106 | 59.2 / 59.1 | 0.0031 | | | |
+| ss_cold | 0.4200 / 0.4198 | -0.0267 / -0.0253 | 44.7 / 44.5 | 0.0014 | 626.8 | 5.39 | 3.59 |
+| ff_cold | 0.0765 / 0.0778 | -0.5148 / -0.5111 | 59.1 / 58.9 | 0.0037 | 626.4 | 2.32 | 8.42 |
 
-Blank cells: those runs' printed figures were not kept.
+tt and ss_hot were not run on this tree. Their last runs, with the preamp mended and the integrators' reset as
+before (commit 077e508 with this bench): tt 0.2954 / 0.2888 and -0.2008 / -0.1995 (startup_shift 0.0066 FS,
+lock 626.6 ns after the release, coil DC 2.58 uA, VCMC 6.86 mV off), ss_hot 0.4664 / 0.4683 and 0.0513 /
+0.0530 (0.0019 FS); the same runs gave ss_cold 0.147 FS (failure 4) and ff_cold 0.0031 FS.
 
 The bench costs four whole-circuit runs a corner, two of them 178 us long (6.6 times the readout's 27 us): it
 stays out of CI (signoff/pending: held_startup).
