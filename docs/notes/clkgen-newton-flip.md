@@ -17,4 +17,5 @@ did not reject the step: a flop node holds a few femtocoulombs, under ngspice's 
 **Fix.** benches/frontend.inc sets `.option chgtol=1e-15`. The same run to 19 us with it (scratch,
 2026-12-22): no flip, lock held; 115,349 Newton iterations and 301 s against 76,494 and 221 s without it (1.5
 and 1.36 times). In the clean-clone CI run of commit 7724936 every whole-circuit run read, the 0.8x run at tt
-among them (-0.1992 FS at 4 mm). Its cost against the tree without it: README, "Sign-off cost".
+among them (-0.1992 FS at 4 mm). The clean-clone CI run of commit 7319c42 took 32 min 45 s (13,367 s of ngspice CPU) against 33 min 8 s
+(13,910 s) for commit e84e2b5 without it, on the same machine.
