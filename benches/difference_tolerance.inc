@@ -1,6 +1,6 @@
 * Simulation tolerances of the trim bench, whose rows judge the difference of two no-target readings of one
-* circuit, with and without C_FT (.included after benches/frontend.inc by benches/trim.sp only; every other
-* bench keeps ngspice's defaults).
+* circuit, with and without C_FT (.included after benches/frontend.inc by benches/trim.sp only, so its chgtol
+* replaces frontend.inc's 1e-15 there; every other bench keeps frontend.inc's options or ngspice's defaults).
 * chgtol 1e-13 (from 1e-14) and reltol 2e-3 (from 1e-3): 1.6 times fewer Newton iterations. Known wrong, kept only
 * until the sign-off is cheap enough to drop it (signoff/pending: ci_tolerance):
 * - a reading moves by up to 0.009 FS against default tolerances (scratch runs at tt of 2026-12-21: -0.0051 at

@@ -51,12 +51,9 @@ Xd7 vdda vssa vssa s22p gdn gdn_b npx_sw w=0.5
 Xd8 vdda vssa vdda s22n gdn gdn_b npx_sw w=0.5
 Xd9 vdda vssa vs22p vgp pa pa_b npx_sw w=0.5
 Xd10 vdda vssa vs22n vgn pa pa_b npx_sw w=0.5
-* ---- the reset's input common mode: with C_I2 shorted (Xr1) the OTA is a unity-gain follower, and a follower
-* whose outputs start near 0 V (a supply ramp with no operating point) holds its own NMOS pair off: at ss_cold
-* no current flows, the CMFB sits at 0 V and the outputs stay near 0.26 V through the reset, and the readings
-* after the release were off (docs/notes/startup-whole.md). While rsti is high the summing nodes are also tied
-* to vcm, which sets the follower's input common mode whatever state the supply ramp left; in the running
-* follower they carry only its offset's current. w = 0.5, the smallest switch of the integrators.
+* ---- the reset's input common mode, as in npx_int1 (Xrs3/Xrs4): with C_I2 shorted the OTA is a follower that a
+* supply ramp can leave with no current at ss_cold; tying the summing nodes to vcm while rsti is high sets its
+* input common mode (docs/notes/startup-whole.md). w = 0.5, the smallest switch of the integrators.
 Xr3 vdda vssa vgp vcm rsti rsti_b npx_sw w=0.5
 Xr4 vdda vssa vgn vcm rsti rsti_b npx_sw w=0.5
 .ends npx_int2

@@ -14,7 +14,8 @@ also a solution of the trapezoidal step's equations, and Newton can land there. 
 did not reject the step: a flop node holds a few femtocoulombs, under ngspice's charge tolerance (chgtol,
 1e-14 C by default), so its change does not count. Silicon has no time step; the flops' inputs did not move.
 
-**Fix.** benches/frontend.inc sets `.option chgtol=1e-15`. The same run to 19 us with it (scratch,
+**Fix.** benches/frontend.inc sets `.option chgtol=1e-15`; the trim bench still replaces it with 1e-13
+(benches/difference_tolerance.inc), so its runs are not covered (signoff/pending: ci_tolerance). The same run to 19 us with it (scratch,
 2026-12-22): no flip, lock held; 115,349 Newton iterations and 301 s against 76,494 and 221 s without it (1.5
 and 1.36 times). In the clean-clone CI run of commit 7724936 every whole-circuit run read, the 0.8x run at tt
 among them (-0.1992 FS at 4 mm). The clean-clone CI run of commit 7319c42 took 32 min 45 s (13,367 s of ngspice CPU) against 33 min 8 s

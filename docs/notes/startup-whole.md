@@ -16,7 +16,7 @@ false state reads far from the operating point's run.
    coil then carried 1.49 mA of DC decaying to 11 uA by 86 us (same runs); at ss_cold, driver and bias alone
    after a 1 us ramp, -31 uA at 100 us and -6 uA at 150 us (scratch run, 2026-12-22). Cause: the driver's
    filtered bias and gate lines charge through 0.2 to 3 Mohm (spice/npx_driver.spice). Not changed in the
-   circuit: the bench releases RST_N 150 us after the ramp, the power-up time that the datasheet is to give,
+   circuit: the bench releases RST_N 150 us after the ramp, a power-up time the datasheet does not give yet,
    and row startup_coil_dc holds the coil's DC at the release.
 3. *The preamp's cascode bias does not start at -40 C.* docs/notes/preamp-bias-startup.md.
 4. *The integrators' OTAs stay dead through the reset at ss_cold.* With the preamp mended, make startup at
