@@ -7,6 +7,8 @@
 #   make dcinject, make trimsearch   held benches, not in CI (signoff/pending: held_dcinject, held_trimsearch)
 #   make startup held, not in CI: readings at 1 mm and 4 mm after a supply ramp with no operating point, at every
 #                corner (four ngspice runs a corner, all sixteen at once)
+#   make crossings  held, not in CI: the readout bench at ff 1.62 V 125 C and ss 1.62 V -40 C with low R and C
+#                (held/nowprox-crossings.toml; the OTA rows there run in CI: signoff/nowprox-crossings.toml)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -16,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # CPU with everything else, passed their 120-minute time-out at ss_cold and ff_cold, and failed.
 JOBS ?= $(shell nproc)
 
-.PHONY: sim check test sensor drift dcinject trimsearch startup lock clean
+.PHONY: sim check test sensor drift dcinject trimsearch startup crossings lock clean
 
 sim:
 	signoff sim signoff/nowprox.toml readout --corner tt
@@ -41,6 +43,12 @@ startup:
 	@mkdir -p build/startup; for c in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim held/nowprox-held.toml startup --corner $$c --out build/startup/$$c > build/startup-$$c.log 2>&1 & \
 	done; wait; for c in tt ss_cold ss_hot ff_cold; do cat build/startup-$$c.log; done
+
+# two crossings side by side, each in its own folder (one ngspice run each, five transients)
+crossings:
+	@mkdir -p build/crossings; for c in ff_hot_lowv ss_cold_lowrc; do \
+	  signoff sim held/nowprox-crossings.toml readout --corner $$c --out build/crossings/$$c > build/crossings-$$c.log 2>&1 & \
+	done; wait; for c in ff_hot_lowv ss_cold_lowrc; do cat build/crossings-$$c.log; done
 
 lock:
 	signoff lock

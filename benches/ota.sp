@@ -140,9 +140,9 @@ Vri1f ri1f 0 DC {vdd/2}
 Vri2 ri2 0 DC {vdd/2} AC 0
 XRi2 ri2 ri2f sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 Vri2f ri2f 0 DC {vdd/2}
-* the OTA's 200 fF sense capacitors (Cf, Ccm) and 500 um sense resistors (Rs, Rcm; body at vssa)
+* the OTA's sense capacitors (Cf 500 fF, Ccm 200 fF) and 500 um sense resistors (Rs, Rcm; body at vssa)
 Vrc rc 0 DC {vdd/2} AC 0
-XRc rc rcf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRc rc rcf sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 Vrcf rcf 0 DC {vdd/2}
 Vrr rr 0 DC {vdd/2} AC 0
 XRr rr rrf 0 sky130_fd_pr__res_high_po w=0.35 l=500

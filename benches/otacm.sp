@@ -112,7 +112,7 @@ Bm2 m20 0 V=(v(xi2.vgp)+v(xi2.vgn))/2-v(vcmi)
 Gm2a xi2.vgp 0 m20 0 2.2u
 Gm2b xi2.vgn 0 m20 0 2.2u
 
-* ---- replicas: the OTA's 200 fF sense capacitors (Cf, Ccm) and 500 um sense resistors (Rs, Rcm; body at 0),
+* ---- replicas: the OTA's sense capacitors (Cf 500 fF, Ccm 200 fF) and 500 um sense resistors (Rs, Rcm; body at 0),
 * one pair for each loop, their near ends on sources that carry v_s (ac 1 in that loop's T_v run), their far ends
 * on 0 V sources that read the current; and each resistor's reverse transfer (far end driven, always): its Y12
 * (rb for the CMFB's Rs, rs for stage 1's Rcm).
@@ -124,7 +124,7 @@ XRs rs rsf 0 sky130_fd_pr__res_high_po w=0.35 l=500
 Vrsf rsf 0 DC {vdd/2} AC 1
 * integrator 1's OTA, CMFB loop (c1), stage 1's loop (s1); integrator 2's OTA, the same (c2, s2)
 Vc1c c1c 0 DC {vdd/2} AC 0
-Xc1c c1c c1cf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xc1c c1c c1cf sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 Vc1cf c1cf 0 DC {vdd/2}
 Vc1r c1r 0 DC {vdd/2} AC 0
 Xc1r c1r c1rf 0 sky130_fd_pr__res_high_po w=0.35 l=500
@@ -136,7 +136,7 @@ Vs1r s1r 0 DC {vdd/2} AC 0
 Xs1r s1r s1rf 0 sky130_fd_pr__res_high_po w=0.35 l=500
 Vs1rf s1rf 0 DC {vdd/2}
 Vc2c c2c 0 DC {vdd/2} AC 0
-Xc2c c2c c2cf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xc2c c2c c2cf sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 Vc2cf c2cf 0 DC {vdd/2}
 Vc2r c2r 0 DC {vdd/2} AC 0
 Xc2r c2r c2rf 0 sky130_fd_pr__res_high_po w=0.35 l=500

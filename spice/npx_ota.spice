@@ -1,6 +1,6 @@
 * npx_ota: fully differential two-stage Miller OTA with continuous-time CMFB (integrators 1 and 2).
 *
-* Stage 1: LVT NMOS pair (m1/m2) with NMOS cascodes (m1c/m2c) into long PMOS loads (m3/m4). The loads'
+* Stage 1: LVT NMOS pair (m1/m2) with NMOS cascodes (m1c/m2c) into PMOS loads (m3/m4). The loads'
 *   gates sit at cm1, the midpoint of two 500 kohm poly resistors across the stage-1 outputs: a diode for
 *   common mode, current sources for the difference. Stage 1 so needs no CMFB of its own; its output common
 *   mode is VDD - VSG(m3), which biases the second stage like a mirror, and V_SD(m3) = VSG(m3) keeps the
@@ -14,15 +14,16 @@
 *   ib = V(vbn) + 5 uA x Rib, so that V_DS(m7) is about 0.18 V.
 * CMFB, continuous time: two paths into cmfb. Fast: Cf from each output, the capacitive divider with the
 *   sinks' gates (the AC path a Castello SC CMFB has). DC: 2 x 500 kohm sense the output mean, and a PMOS-pair
-*   amplifier (0.26 to 0.50 uA, gm 2.7 to 4.9 uS) compares it with vcm and drives cmfb; it takes over
-*   below gm / (2 Cf), 1.1 to 2.0 MHz, under the CM loop's 5 to 6 MHz crossover: CM phase margin 71 to
-*   96 deg. Why not SC: an SC CMFB has no DC path, so a plain operating point (no .ic, as every
-*   whole-circuit run starts) left cmfb at a few mV and the outputs at vdd, and its steady state put the
-*   output CM off by the sinks' gate offset (8 to 19 mV); this loop holds the CM within about 1 mV of vcm
-*   in the operating point already, and needs no phases and no switches
+*   amplifier (about 1 to 1.9 uA) compares it with vcm and drives cmfb; it takes over below gm / (2 Cf). CMFB
+*   phase margin 107 to 119 deg in integrator 1 at the four corners (benches/ota.sp, 2026-12-22); both CM
+*   loops of both integrators' OTAs, small and large signal, at the corners and at the crossings of the ranges:
+*   benches/otacm.sp (docs/notes/ota-cm-crossings.md). Why not SC: an SC CMFB has no DC path, so a plain
+*   operating point (no .ic, as every whole-circuit run starts) left cmfb at a few mV and the outputs at vdd,
+*   and its steady state put the output CM off by the sinks' gate offset (8 to 19 mV); this loop holds the CM
+*   within about 1 mV of vcm in the operating point already, and needs no phases and no switches
 *   (docs/notes/ota-cmfb-dc-path.md). phi_a and phi_b are kept as pins for the integrators, unused inside.
 * Operating point at tt, ib = 5 uA: tail 300 uA nominal (60 x mb1), stage 2 at VSG(m3) as with 250 uA; supply
-*   0.63 mA (benches/ota.sp at tt, 2026-12-21: OTA and its bias current). 23 MOS.
+*   0.62 mA (benches/ota.sp at tt, 2026-12-22: OTA and its bias current). 23 MOS.
 *
 * Junctions: AD = AS = 0.29 um x W, PD = PS = 2 W + 0.58 um x nf (one 0.29 um strip per finger side).
 * Bias: 5 uA into ib.
@@ -56,12 +57,15 @@ Xm1   x1a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64}
 Xm2   x1b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm2c  o1b vbnc x1b vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
-* Loads: W/L = 38.5 at L = 2 um (the tail's 1.2x over 96/3 at 250 uA, so that VSG(m3), which sets stage 2's
-* current, stays), a low gm/ID (5.5), so that they add about 25% to the pair's noise power. Their
-* gates are stage 1's CM-loop node cm1: at L = 3 um (96/3) their 3.3 pF against Ccm's 0.4 pF left that loop
-* 38 deg at ss_cold; at L = 2 um (1.5 to 1.8 pF) it keeps 62 to 80 deg (docs/notes/ota-cm1-margin.md).
-Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=77 l=2 nf=8 ad={0.29*77} as={0.29*77} pd={2*77+0.58*8} ps={2*77+0.58*8}
-Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=77 l=2 nf=8 ad={0.29*77} as={0.29*77} pd={2*77+0.58*8} ps={2*77+0.58*8}
+* Loads: 34/1, a low gm/ID, so that they add about a quarter to the pair's noise power; W/L = 34 at L = 1 gives
+* the VSG(m3), which sets stage 2's current, of the former 77/2. Their gates are stage 1's CM-loop node cm1, whose
+* pole (250 kohm against the gates) must sit well above the loop's crossover: the integrators' summing nodes carry
+* the output common mode back to the pair's inputs (only C_I holds them), and through the tail's capacitance into
+* o1, a positive CM path that stage 1's loop must hold down at MHz. At 77/2 (1.5 to 1.8 pF on cm1) integrator 2
+* oscillated in common mode at slow transistors with low R and C (docs/notes/ota-cm-crossings.md); at 34/1
+* (about a quarter of that) stage 1's loop keeps 65 to 146 deg where its gain is above one (benches/otacm.sp).
+Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=34 l=1 nf=4 ad={0.29*34} as={0.29*34} pd={2*34+0.58*4} ps={2*34+0.58*4}
+Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=34 l=1 nf=4 ad={0.29*34} as={0.29*34} pd={2*34+0.58*4} ps={2*34+0.58*4}
 * Common-mode sense: 2 x 500 kohm, above the stage's other output resistances. Ccm (200 fF each) puts a
 * zero at 1.6 MHz against the pole of 250 kohm with the loads' gate capacitance: without it this local CM
 * loop (gain about 100) peaks near 2 MHz (docs/notes/ota-stage1-cm-peaking.md).
@@ -97,18 +101,21 @@ XRzb  nzb o1b vssa sky130_fd_pr__res_high_po w=0.69 l=3.5
 * pair); they load each output with 500 kohm against stage 2's 40 kohm (-0.6 dB of gain).
 XRsa  outp cms vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRsb  outn cms vssa sky130_fd_pr__res_high_po w=0.35 l=500
-* Error amplifier: PMOS pair (cms against vcm) into an NMOS mirror, output cmfb (gain 57 to 67).
-* me0 = mpx/20: 0.26 to 0.50 uA, so that gm / (2 Cf) stays well under the CM crossover (PM 71 to 73 deg
-* at ff_cold, where gm is highest; twice the current gave 61 deg). PMOS pair for the level: the mirror
-* sits near the sinks' gate voltage; V_SD(me0) is 0.17 V at ss_cold (vcm = 0.81 V). 16 um2 per device:
-* CM offset 3.9 mV rms in 12 mismatch samples at tt (8 um2 pair, 4 um2 mirror: twice that).
-Xme0  ce vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad={0.29*1} as={0.29*1} pd={2*1+0.58} ps={2*1+0.58}
+* Error amplifier: PMOS pair (cms against vcm) into an NMOS mirror, output cmfb. It takes over from Cf's path below
+* gm / (2 Cf); its own mirror pole (gm of mna against the da node, which scales with the same current) sits just
+* above that frequency unless Cf is large against da's capacitance: with Cf = 200 fF the two met near 1 to 2 MHz and
+* left a lightly damped pair there in the CM loops. Cf = 500 fF separates them; me0 = 3.75 x mpx/20 (about 1 to
+* 1.9 uA) keeps gm / (2 Cf) where the output common mode settles from a 5 mV step to within 5% in 400 ns at the
+* slow corners (benches/otacm.sp). PMOS pair for the level: the mirror sits near the sinks' gate voltage. 16 um2 per
+* pair device: CM offset 3.9 mV rms in 12 mismatch samples at tt with the former me0 (8 um2 pair, 4 um2 mirror:
+* twice that).
+Xme0  ce vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.75 l=2 nf=1 ad={0.29*3.75} as={0.29*3.75} pd={2*3.75+0.58} ps={2*3.75+0.58}
 Xmea  da cms ce ce sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad={0.29*8} as={0.29*8} pd={2*8+0.58} ps={2*8+0.58}
 Xmeb  cmfb vcm ce ce sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad={0.29*8} as={0.29*8} pd={2*8+0.58} ps={2*8+0.58}
 Xmna  da da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad={0.29*2} as={0.29*2} pd={2*2+0.58} ps={2*2+0.58}
 Xmnb  cmfb da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad={0.29*2} as={0.29*2} pd={2*2+0.58} ps={2*2+0.58}
-* Fast path: Cf = 200 fF from each output to cmfb; against the sinks' gates (1.6 pF) it sets the CM
-* loop's crossover (5 to 6 MHz).
-XCfa  outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCfb  outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Fast path: Cf = 500 fF from each output to cmfb; against the sinks' gates (1.6 pF) it sets the CM loop's
+* crossover. Each adds 0.5 pF to its output's load (cmfb is a virtual ground for the difference).
+XCfa  outp cmfb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCfb  outn cmfb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends npx_ota

@@ -61,3 +61,4 @@ named bench runs are `signoff sim` runs of 2026-12-21.
 | id | finding | covered by | status |
 |---|---|---|---|
 | I12 | the preamp's cascode bias and the integrators' OTAs start without current at -40 C | prestart bench (rows preamp_startup, preamp_startup_off); make startup (rows startup_*) | mended: npx_preamp's start-up path; the integrators' reset ties the summing nodes to vcm |
+| I13 | integrators' OTAs oscillate in common mode at slow, low-R-and-C crossings; ring fast-hot at 1.62 V | otacm bench, corners and crossings (ota_cm_*, crossing_*); make crossings | mended: npx_ota loads 34/1, Cf 500 fF, CMFB amplifier 3.75x |
