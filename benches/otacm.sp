@@ -2,7 +2,8 @@ Nowprox otacm: both integrators' OTA common-mode loops, in the modulator's wirin
 * npx_int1 and npx_int2 wired as npx_afe wires them (one supply, npx_bias with the board's 10 nF on VCMC,
 * integrator 2 loaded by the loop comparator), the phase lines held static in QB (integrator 1 transfers C_S and
 * C_T) and in QA (integrator 1 transfers C_CTR and C_REF, integrator 2 transfers C_21 and C_22), choppers
-* straight, reset open, trim code 0. The fixture is the ota bench's; the complements are ideal here too.
+* straight, reset open, trim code 0. The phase sources are the ota bench's, their complements ideal as there; the
+* DC servos differ (below).
 *
 * Each OTA has two common-mode loops: stage 1's (the loads' gates on cm1, sensed by Rcm and Ccm on stage 1's
 * outputs) and the output CMFB (Cf's fast path and the Rs sense into the error amplifier, on cmfb). Each is broken
