@@ -47,12 +47,12 @@ named bench runs are `signoff sim` runs of 2026-12-21.
 | C3 | preamp CMFB continuous-time, not the specification's SC CMFB | npx_preamp's CMFB is switched-capacitor again, its operating point set in reset (rsti); preamp bench: CM error and both loops' margins at every corner, with switching | met: CM error 0.8 to 1.6 mV in steady switching, CMFB margin 122 to 142 deg, differential margin 74 to 77 deg at every corner (preamp bench, CI); the whole circuit's output CM within 6.3 mV of VCMC from the reset's release, settled before the first reading window (scratch run of the DC/CM track at tt) |
 | C4 | no wire loads, no pad capacitance | the kit's analog-pad capacitance (1.061 pF, its Liberty) on prip, pup, pun and drv in the whole-circuit benches and the noise bench; only the preamp's phase and reset inverters carry estimated wire loads (5 fF) | partly: pads in the benches (readout at tt moved from 0.296 / -0.201 to 0.297 / -0.200, scratch runs of 2026-12-21; noise ceiling at tt 51.6 -> 50.5 dB); wire loads in the schematics not built (signoff/pending: wire_loads) |
 | C5 | OTA rows on an idealised integrator | ota bench on npx_int1 itself (npx_bias, its switches, choppers and capacitors; loops broken from the bench); no test source in a product cell (npx_ota, npx_preamp, npx_driver) | done: DC gain 76.9 (ss_hot) to 80.8 dB, integrator 1's margin 69.5 to 80.3 deg at every corner (CI of commit c978aef); the locked rows ota_gain and ota_phase_margin met at ss_cold and ss_hot; the planted fault caught; stage 1's CM loop 47.6 to 64.8 deg (loads 77/2); settling 63.3 ns at ss_cold and 65.3 at ss_hot, noise 8.95 nV/rtHz at ss_hot, offset 0.176% FS in sample 3 (signoff/pending: ota_settling, ota_noise, ota_offset); wider choppers (w = 24) made the whole circuit read 0 and were reverted (docs/notes/ota-chopper-width.md) |
-| C6 | stability and start-up not all shown | rows for integrator 2's OTA loop and stage 1's CM loop (ota bench), the preamp's loop and CMFB (preamp bench), the driver's X loop (driver bench), the VCMC buffer's loop (bias bench); start-up: npx_bias from three ramps (bias bench), npx_preamp from three ramps (prestart bench), the whole circuit from a 1 us supply ramp with no operating point (benches/startup.py, held: make startup) | partly: integrator 2's loop 68.8 to 79.7 deg, stage 1's CM loop 47.7 to 64.8, integrator 1's CMFB 53.0 to 72.9, driver X loop 47.2 to 52.2, VCMC buffer 53 to 62; npx_preamp's start-up within 0.08 to 0.15% of the operating point's current (CI of commit 7724936); the whole circuit after a 1 us ramp reads within 0.0014 FS (ss_cold) and 0.0037 (ff_cold) of its operating point's readings (make startup's bench, 2026-12-22; tt and ss_hot last run before the integrators' reset change: 0.0066, 0.0019) (docs/notes/startup-whole.md; signoff/pending: held_startup) |
-| C7 | the trim array never exercised | the sensor spreads C_FT over both pick-up ends from the geometry; trimsearch characterises the array through the netlist (end codes and the no-C_FT reference) and follows the datasheet's procedure; the trim bench prints one step's weight when the code is not 0 | done for the sensor and trimsearch (held make target, signoff/pending held_trimsearch): one step -0.169% FS, C_FT's shift +0.049% FS, code 0; each bit's own weight not printed (signoff/pending: trim_bit_weights); residual after trim 0.462 (tt), 0.529 (ss_cold), 0.454 (ss_hot), 2.87 (ff_cold, missed) % of span; mismatch samples 0.197 to 0.564, and 5.319 in sample 5, whose coil carries 332 uA of DC (CI of commit c978aef; signoff/pending: trim, trim_mismatch) |
-| C8 | drive_step at ss_cold | C_S, C_CTR and C_REF track switches three times wider (sampling-path bench, docs/notes/switch-level-lag.md); readout's drive_step at every corner | met: drive step 0.64 (tt), 0.70 (ss_cold), 0.69 (ss_hot), 0.66 (ff_cold) % of span (CI of commit 7724936); the 4 mm readings fall with drive by some 0.003 FS at each 20% step at ss_cold, and the one sinc3/32 window that makes a reading moves with the bitstream's trajectory: the project's CI of commit 077e508, whose integrators differed only in their reset, gave 1.025 there |
+| C6 | stability and start-up not all shown | rows for integrator 2's OTA loop and stage 1's CM loop (ota bench), the preamp's loop and CMFB (preamp bench), the driver's X loop (driver bench), the VCMC buffer's loop (bias bench); start-up: npx_bias from three ramps (bias bench), npx_preamp from three ramps (prestart bench), the whole circuit from a 1 us supply ramp with no operating point (benches/startup.py, held: make startup) | partly: integrator 2's loop 71.5 to 79.9 deg, both OTAs' CM loops (otacm bench: stage 1's least margin where its gain is above one 74.5 to 90.9 deg, a 5 mV vcm step settled to within 0.051 in 400 ns; at the three crossings 65.6 to 145.9 deg and 0.004), driver X loop 47.2 to 52.2, VCMC buffer 53 to 62; npx_preamp's start-up within 0.08 to 0.15% of the operating point's current (CI of commit cbe00f1); the whole circuit after a 1 us ramp reads within 0.0014 FS (ss_cold) and 0.0037 (ff_cold) of its operating point's readings (make startup's bench, 2026-12-22; tt and ss_hot last run before the integrators' reset change: 0.0066, 0.0019) (docs/notes/startup-whole.md; signoff/pending: held_startup) |
+| C7 | the trim array never exercised | the sensor spreads C_FT over both pick-up ends from the geometry; trimsearch characterises the array through the netlist (end codes and the no-C_FT reference) and follows the datasheet's procedure; the trim bench prints one step's weight when the code is not 0 | done for the sensor and trimsearch (held make target, signoff/pending held_trimsearch): one step -0.169% FS, C_FT's shift +0.049% FS, code 0; each bit's own weight not printed (signoff/pending: trim_bit_weights); residual after trim 0.256 (tt), 0.014 (ss_cold), 0.015 (ss_hot), 0.123 (ff_cold) % of span; mismatch samples 0.511, 0.293, 0.160, 0.133, and no value in sample 3, whose trim run lost the phase logic's count at the looser tolerance (CI of commit cbe00f1; signoff/pending: trim_same_die, trim_mismatch, ci_tolerance) |
+| C8 | drive_step at ss_cold | C_S, C_CTR and C_REF track switches three times wider (sampling-path bench, docs/notes/switch-level-lag.md); readout's drive_step at every corner | met: drive step 0.56 (tt), 0.69 (ss_cold), 0.60 (ss_hot), 0.63 (ff_cold) % of span (CI of commit cbe00f1); the 4 mm readings fall with drive by some 0.003 FS at each 20% step at ss_cold, and the one sinc3/32 window that makes a reading moves with the bitstream's trajectory: the project's CI of commit 077e508, whose integrators differed only in their reset, gave 1.025 there |
 | C9 | plate-loss term leaks at ss_cold | readout runs the 1 mm case again with the plate's resistance doubled (row plate_loss at every corner) | met: 0.018% FS at tt, 0.098 at ss_cold, 0.275 at ss_hot, 0.000 at ff_cold (README; row plate_loss <= 0.4) |
 | C10 | sign-off cost | fewer transients (plate loss folded into readout, align by phase state, drift held), the phase generator's flops on a shared clock, jobs at four times the cores; .ci/run prints wall time and ngspice CPU time (docs/notes/sim-speed.md) | open, listed: 83 min 0 s and 36,359 s of ngspice CPU (CI of commit c978aef) against the 60-minute aim; the phase logic as hand-written gates gave about 4% (docs/notes/sim-devices.md); looser tolerances stay in the trim bench only (signoff/pending: ci_time, ci_tolerance, held_dcinject, held_trimsearch, held_startup) |
-| C11 | switching kicks and slewing | the OTA's settling to 0.05% measured on npx_int1 itself through a real C_S transfer (ota bench, row ota_settling); the preamp's CM kicks with switching (preamp bench, rows preamp_cmfb_ring, preamp_cmfb_ring_sc); the reconnection kick's residual at C_S's opening is not printed yet | open, listed: settling 63.3 ns at ss_cold and 65.3 at ss_hot against 50 (CI of commit c978aef; signoff/pending: ota_settling); the kick's residual at C_S's opening not printed (signoff/pending: kick_residual); at tt the reconnection switches close 7.3 ns after C_S's top plate opens (a short scratch run, 2026-12-21) |
+| C11 | switching kicks and slewing | the OTA's settling to 0.05% measured on npx_int1 itself through a real C_S transfer (ota bench, row ota_settling); the preamp's CM kicks with switching (preamp bench, rows preamp_cmfb_ring, preamp_cmfb_ring_sc); the reconnection kick's residual at C_S's opening is not printed yet | open, listed: settling 60.4 ns at ss_cold and 65.9 at ss_hot against 50 (CI of commit cbe00f1; signoff/pending: ota_settling); the kick's residual at C_S's opening not printed (signoff/pending: kick_residual); at tt the reconnection switches close 7.3 ns after C_S's top plate opens (a short scratch run, 2026-12-21) |
 | C12 | feedthrough table extrapolated | the datasheet's table is generated (docs/trimtable.py) from the trimsearch characterisation run: the reading at both end codes and without C_FT, each the mean of two sinc3/32 outputs | fixed: one step -0.169% FS, the sensor's 9.5 pF shifts the reading +0.049% FS at code 0 (trimsearch run at tt of 2026-12-21); code 0 up to 16.5 pF, +1 above |
 | C13 | records | the empty root file removed; the README's drift figure from a complete held run (make drift) or none; the pending reason on R_S's noise gone with the row driver_noise; bias_startup_off: the bench no longer states its own limit (its text and the row agree on the row's 0.25 V, far below the injector's |V_T|; 0.04 to 0.17 V over the corners in the CI run) | mended |
 
