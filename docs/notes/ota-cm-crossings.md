@@ -48,5 +48,13 @@ signoff/nowprox-crossings.toml): stage 1's least margin 90.9 (tt), 74.5 (ss_cold
 (ff_cold), 138.8 (ss_cold_lowrc), 145.9 (ss_hot_lowrc), 65.6 deg (ff_hot_lowv); the step's residual 0.011,
 0.051, 0.039, 0.0007, 0.0035, 0.0038, 0.0035. Integrator 1's differential margin 70.1 / 76.2 / 69.1 / 68.0 deg,
 integrator 2's 77.3 / 71.5 / 79.9 / 72.8, DC gain 74.9 / 75.0 / 72.3 / 75.9 dB, settling 43.5 / 60.4 / 65.9 /
-28.6 ns, input noise 6.35 / 7.63 / 8.98 / 4.64 nV/rtHz (tt / ss_cold / ss_hot / ff_cold). The whole circuit at
-the two crossings: see the held readout's figures in the README.
+28.6 ns, input noise 6.35 / 7.63 / 8.98 / 4.64 nV/rtHz (tt / ss_cold / ss_hot / ff_cold).
+
+The whole circuit at two crossings (make crossings' bench, signoff sim on the circuit of commit 48d4357,
+2026-12-22): at ss_cold_lowrc span 60.1% FS and drive step 0.955% of span, met, integrator 1's swing 0.37 V; at
+ff_hot_lowv span 54.5% FS, integrator 1's swing 0.36 V (0.76 V before), but the drive step is 3.17% of span
+against 1 (5.08 before). That part is not the OTA: the 4 mm reading falls steadily with drive (-0.379, -0.397,
+-0.409 at 0.8, 1.0, 1.2x), the coil current in those runs carries 1.2 to 1.6% HD3, and its peak falls from 1.062
+to 1.041 times its fundamental from 0.8x to 1.2x, so the reference sampled at the peak does not scale with the
+drive. The driver bench at that crossing: HD3 -35.3 dBc at 1.2x (-61.0 at tt), X swings 107 mV (16 at tt), the
+output window 0.2 Vpp (0.65), phase 1.93 deg. Not mended here (signoff/pending: held_crossings).
