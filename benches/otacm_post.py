@@ -19,15 +19,10 @@ import os
 
 import numpy as np
 
+from bitstream import load, rundir
+
 STEP = 5e-3
 LOOPS = [("i1_cmfb", "c1"), ("i1_cm1", "s1"), ("i2_cmfb", "c2"), ("i2_cm1", "s2")]
-
-
-def rundir():
-    d = os.environ.get("SIGNOFF_DIR")
-    if d is None:
-        raise SystemExit("SIGNOFF_DIR is not set: run this through signoff")
-    return d
 
 
 def load_ac(name, n):
@@ -73,14 +68,10 @@ def loop(tag, ph):
 
 
 def step(ph):
-    path = os.path.join(rundir(), f"otacm_step_{ph}.txt")
-    if not os.path.exists(path):
-        raise SystemExit(f"missing simulation output {path}")
-    d = np.loadtxt(path, ndmin=2)
-    if d.shape[1] != 10 or d.shape[0] < 100:
-        raise SystemExit(f"{path}: {d.shape} is not five vectors of a transient")
-    t = d[:, 0]
-    op, on, o2p, o2n, vcmi = (d[:, 2 * k + 1] for k in range(5))
+    t, cols = load(os.path.join(rundir(), f"otacm_step_{ph}.txt"))
+    if len(cols) != 5:
+        raise SystemExit(f"otacm_step_{ph}.txt: {len(cols)} vectors, not five")
+    op, on, o2p, o2n, vcmi = cols
     v0, v1 = np.interp(99e-9, t, vcmi), np.interp(599e-9, t, vcmi)
     if abs((v1 - v0) - STEP) > 1e-4:
         raise SystemExit(f"the vcm step is {1e3 * (v1 - v0):.3f} mV, not 5 mV")

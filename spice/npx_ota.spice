@@ -57,18 +57,19 @@ Xm1   x1a inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64}
 Xm2   x1b inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm1c  o1a vbnc x1a vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
 Xm2c  o1b vbnc x1b vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad={0.29*64} as={0.29*64} pd={2*64+0.58*8} ps={2*64+0.58*8}
-* Loads: 34/1, a low gm/ID, so that they add about a quarter to the pair's noise power; W/L = 34 at L = 1 gives
-* the VSG(m3), which sets stage 2's current, of the former 77/2. Their gates are stage 1's CM-loop node cm1, whose
-* pole (250 kohm against the gates) must sit well above the loop's crossover: the integrators' summing nodes carry
-* the output common mode back to the pair's inputs (only C_I holds them), and through the tail's capacitance into
-* o1, a positive CM path that stage 1's loop must hold down at MHz. At 77/2 (1.5 to 1.8 pF on cm1) integrator 2
-* oscillated in common mode at slow transistors with low R and C (docs/notes/ota-cm-crossings.md); at 34/1
-* (about a quarter of that) stage 1's loop keeps 65 to 146 deg where its gain is above one (benches/otacm.sp).
+* Loads: 34/1, W/L = 34 at L = 1, so that VSG(m3), which sets stage 2's current, stays that of the former 77/2 (OTA
+* supply 0.624 against 0.627 mA at tt) and so does the noise (8.98 against 8.95 nV/rtHz at ss_hot). Their gates are
+* stage 1's CM-loop node cm1, whose pole (250 kohm against the gates) must sit well above the loop's crossover: the
+* integrators' summing nodes carry the output common mode back to the pair's inputs (only C_I holds them), and
+* through the tail's capacitance into o1, a positive CM path that stage 1's loop must hold down at MHz. At 77/2 (1.5
+* to 1.8 pF on cm1) integrator 2 oscillated in common mode at slow transistors with low R and C
+* (docs/notes/ota-cm-crossings.md); at 34/1 (about a quarter of that) stage 1's loop keeps 65 to 146 deg where its
+* gain is above one (benches/otacm.sp).
 Xm3   o1a cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=34 l=1 nf=4 ad={0.29*34} as={0.29*34} pd={2*34+0.58*4} ps={2*34+0.58*4}
 Xm4   o1b cm1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=34 l=1 nf=4 ad={0.29*34} as={0.29*34} pd={2*34+0.58*4} ps={2*34+0.58*4}
 * Common-mode sense: 2 x 500 kohm, above the stage's other output resistances. Ccm (200 fF each) puts a
 * zero at 1.6 MHz against the pole of 250 kohm with the loads' gate capacitance: without it this local CM
-* loop (gain about 100) peaks near 2 MHz (docs/notes/ota-stage1-cm-peaking.md).
+* loop (gain about 100) peaked near 2 MHz with the former 96/3 loads (docs/notes/ota-stage1-cm-peaking.md).
 XRcma o1a cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRcmb o1b cm1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XCcma o1a cm1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -102,13 +103,13 @@ XRzb  nzb o1b vssa sky130_fd_pr__res_high_po w=0.69 l=3.5
 XRsa  outp cms vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRsb  outn cms vssa sky130_fd_pr__res_high_po w=0.35 l=500
 * Error amplifier: PMOS pair (cms against vcm) into an NMOS mirror, output cmfb. It takes over from Cf's path below
-* gm / (2 Cf); its own mirror pole (gm of mna against the da node, which scales with the same current) sits just
-* above that frequency unless Cf is large against da's capacitance: with Cf = 200 fF the two met near 1 to 2 MHz and
-* left a lightly damped pair there in the CM loops. Cf = 500 fF separates them; me0 = 3.75 x mpx/20 (about 1 to
-* 1.9 uA) keeps gm / (2 Cf) where the output common mode settles from a 5 mV step to within 5% in 400 ns at the
-* slow corners (benches/otacm.sp). PMOS pair for the level: the mirror sits near the sinks' gate voltage. 16 um2 per
-* pair device: CM offset 3.9 mV rms in 12 mismatch samples at tt with the former me0 (8 um2 pair, 4 um2 mirror:
-* twice that).
+* gm / (2 Cf); its own mirror pole (gm of mna against the da node) scales with the same current, so only a Cf large
+* against da's capacitance sets the two apart. With Cf = 200 fF the CM loops had a lightly damped pair near 1.6 to
+* 2.5 MHz, which a larger Cf and a smaller mirror each moved away (runs in docs/notes/ota-cm-crossings.md).
+* Cf = 500 fF; me0 = 3.75 x mpx/20 (about 1 to 1.9 uA) brings gm / (2 Cf) back up, so that the output common mode
+* keeps at most 0.051 of a 5 mV step 400 ns after it (ss_cold; benches/otacm.sp). PMOS pair for the level: the
+* mirror sits near the sinks' gate voltage. 16 um2 per pair device: CM offset 3.9 mV rms in 12 mismatch samples at
+* tt with the former me0 (8 um2 pair, 4 um2 mirror: twice that).
 Xme0  ce vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.75 l=2 nf=1 ad={0.29*3.75} as={0.29*3.75} pd={2*3.75+0.58} ps={2*3.75+0.58}
 Xmea  da cms ce ce sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad={0.29*8} as={0.29*8} pd={2*8+0.58} ps={2*8+0.58}
 Xmeb  cmfb vcm ce ce sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad={0.29*8} as={0.29*8} pd={2*8+0.58} ps={2*8+0.58}
