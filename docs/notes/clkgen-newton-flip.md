@@ -21,7 +21,7 @@ and 1.36 times). In the clean-clone CI run of commit 7724936 every whole-circuit
 among them (-0.1992 FS at 4 mm). The clean-clone CI run of commit 7319c42 took 32 min 45 s (13,367 s of ngspice CPU) against 33 min 8 s
 (13,910 s) for commit e84e2b5 without it, on the same machine.
 
-**Met again, not mended.** In the clean-clone CI runs of commits cbe00f1 and 542762e (after the OTA's common-mode
+**Met again, not mended.** In the clean-clone CI runs of commits cbe00f1, 542762e and aa6d881 (after the OTA's common-mode
 mend had redrawn the mismatch samples) mismatch sample 3's trim run, at the trim bench's chgtol 1e-13, was
 refused: "phase A is not periodic: cycle 25 lasts 376.0 ns". Listed (signoff/pending: trim_same_die,
 trim_mismatch, ci_tolerance) until the trim bench runs at frontend.inc's 1e-15.
