@@ -7,8 +7,9 @@
 #   make dcinject, make trimsearch   held benches, not in CI (signoff/pending: held_dcinject, held_trimsearch)
 #   make startup held, not in CI: readings at 1 mm and 4 mm after a supply ramp with no operating point, at every
 #                corner (four ngspice runs a corner, all sixteen at once)
-#   make crossings  held, not in CI: the readout bench at ff 1.62 V 125 C and ss 1.62 V -40 C with low R and C
-#                (held/nowprox-crossings.toml; the OTA rows there run in CI: signoff/nowprox-crossings.toml)
+#   make crossings  held, not in CI: the readout bench at ff 1.62 V 125 C, ss 1.62 V -40 C and ff 1.98 V 125 C
+#                with low R and C, and the trim bench at ff 1.98 V 125 C (held/nowprox-crossings.toml; the
+#                OTA and driver rows there run in CI: signoff/nowprox-crossings.toml)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -44,11 +45,14 @@ startup:
 	  signoff sim held/nowprox-held.toml startup --corner $$c --out build/startup/$$c > build/startup-$$c.log 2>&1 & \
 	done; wait; for c in tt ss_cold ss_hot ff_cold; do cat build/startup-$$c.log; done
 
-# two crossings side by side, each in its own folder (one ngspice run each, five transients)
+# the readout at three crossings and the trim bench at one, side by side, each in its own folder (one ngspice
+# run each, five transients)
 crossings:
-	@mkdir -p build/crossings; for c in ff_hot_lowv ss_cold_lowrc; do \
+	@mkdir -p build/crossings; for c in ff_hot_lowv ss_cold_lowrc ff_hot_hiv; do \
 	  signoff sim held/nowprox-crossings.toml readout --corner $$c --out build/crossings/$$c > build/crossings-$$c.log 2>&1 & \
-	done; wait; for c in ff_hot_lowv ss_cold_lowrc; do cat build/crossings-$$c.log; done
+	done; \
+	signoff sim held/nowprox-crossings.toml trim --corner ff_hot_hiv --out build/crossings/trim-ff_hot_hiv > build/crossings-trim-ff_hot_hiv.log 2>&1 & \
+	wait; for c in ff_hot_lowv ss_cold_lowrc ff_hot_hiv trim-ff_hot_hiv; do cat build/crossings-$$c.log; done
 
 lock:
 	signoff lock

@@ -117,7 +117,7 @@ Held sweeps, too long for CI (the specification's "longer sweeps are make target
 
     make drift    # readings at 1 mm and 4 mm at -40 and 125 C (the stretch row drift), about an hour
     make startup  # readings at 1 mm and 4 mm after a 1 us supply ramp with no operating point, every corner (first review C6)
-    make crossings  # the readout bench at ff 1.62 V 125 C and at ss 1.62 V -40 C with low R and C (held/nowprox-crossings.toml)
+    make crossings  # the readout bench at ff 1.62 V 125 C, ss 1.62 V -40 C and ff 1.98 V 125 C with low R and C, the trim bench at ff 1.98 V 125 C (held/nowprox-crossings.toml)
 
 ## Sign-off cost
 
@@ -144,7 +144,7 @@ Newton iterations, 14 CPU-minutes with seven others beside it (docs/notes/sim-sp
 | spice/ | one block a file: npx_driver, npx_preamp, npx_ota, npx_comparator, npx_bias, npx_clkgen, npx_dffr (its flip-flop), npx_int1, npx_int2, npx_sw (the integrators' switch), and npx_afe, the level above |
 | sensor/ | Greenhouse's method (greenhouse.py), the sensor's generator (gen_sensor.py) and its output npx_sensor.spice |
 | benches/ | ngspice decks, their post scripts, the sinc3 filter, the trim search, the noise bench, the tolerance file of the difference benches |
-| signoff/ | the locked limits (nowprox.limits.toml), the project's configuration (nowprox.toml), the crossings of the ranges that the four corners do not take (nowprox-crossings.toml: the OTAs' common-mode rows), the pending list |
-| held/ | the held sweeps' configurations (not run by CI): nowprox-held.toml, and nowprox-crossings.toml for the whole circuit at two crossings |
+| signoff/ | the locked limits (nowprox.limits.toml), the project's configuration (nowprox.toml), the crossings of the ranges that the four corners do not take (nowprox-crossings.toml: the OTAs' common-mode rows and the driver's HD3 at ff, 125 C), the pending list |
+| held/ | the held sweeps' configurations (not run by CI): nowprox-held.toml, and nowprox-crossings.toml for the whole circuit at three crossings |
 | tests/ | pytest tests; cases/ (hand-worked Greenhouse segment), faults/ (planted circuit fault) |
 | docs/ | datasheet.md, review.md (the reviews' findings and what covers them), notes/ (one note per design failure) |
