@@ -89,6 +89,14 @@ its linear range there (HD3 -35 dBc at 1.2x; signoff/pending: held_crossings). B
 the same runs gave span 5.7% FS at ss_cold_lowrc and a 5.08% drive step at ff_hot_lowv
 (docs/notes/ota-cm-crossings.md).
 
+At fast transistors and 125 C the driver leaves its linear range (issue 19, open). The crossings configuration
+now holds ff 1.98 V 125 C with low R and C (ff_hot_hiv) as well, and the driver bench with the row
+crossing_driver_hd3: third-harmonic rejection at 1.2x 35.3 dB at ff_hot_lowv and 39.9 dB at ff_hot_hiv against
+55 (signoff sim of 2026-12-23; listed). The whole circuit at ff_hot_hiv (make crossings, held; signoff sim of
+2026-12-23 on this circuit): span 53.5% FS, drive step 0.925% of span (met, by one sinc3/32 reading a run),
+trim residual 0.341% of span (met, at the trim bench's looser tolerance). The cause, gp's load in triode, and
+three attempts at a mend are in docs/notes/driver-hot-headroom.md; the driver is unchanged.
+
 Held runs: drift 1074 ppm of span per C (make drift on commit a38b23a, before the later circuit merges; stretch
 row 50); start-up from a 1 us supply ramp with no operating point (make startup's bench, 2026-12-22, before the
 OTA's common-mode mend): the readings came within 0.0014 FS (ss_cold) and 0.0037 FS (ff_cold) of the operating
