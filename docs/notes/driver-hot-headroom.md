@@ -3,8 +3,8 @@
 **Seen.** At fast transistors, 125 C, low R and C, the whole circuit's reading follows the drive: a +20% step
 moves the 4 mm reading by 3.17% of span at 1.62 V (ff_hot_lowv, held readout on the circuit of commit 48d4357)
 and by 0.925% at 1.98 V (ff_hot_hiv, held readout of 2026-12-23, one sinc3/32 reading a run; the issue's run of
-the same bench, averaged over every settled window, gave 1.49%), against 1. The driver bench there (signoff/nowprox-crossings.toml, row crossing_driver_hd3,
-signoff sim of 2026-12-23): third-harmonic rejection at 1.2x 35.3 dB at ff_hot_lowv and 39.9 dB at ff_hot_hiv,
+the same bench, averaged over every settled window, gave 1.49%), against 1. The driver bench there (signoff/nowprox-crossings.toml, row
+crossing_driver_hd3, signoff sim of 2026-12-23 and the clean-clone CI run of commit 6f0ffe2): third-harmonic rejection at 1.2x 35.3 dB at ff_hot_lowv and 39.9 dB at ff_hot_hiv,
 against 55 (61.0 at tt); X swings 107 and 96 mV peak to peak (15.9 at tt); the X loop's gain at 2 MHz is 22.0
 and 28.5 dB (45.3 at tt).
 
@@ -43,7 +43,7 @@ and the X loop's least phase margin in degrees, from the scratch runs above):**
      tt 62.6, ss_cold 58.3, ff_cold 63.9, hot 48.8 / 51.3, but phase margin 33.5 deg at tt;
    - the same with 0.4 of the tail, gp's sources at L 2 and the P outputs at L 0.45: 54.3 / 59.2, tt 59.7,
      ss_cold 55.3, ss_hot 65.5, ff_cold 61.7, but phase margin 41.0 deg at tt and 36.6 at ff_cold against 45
-     (the gn path adds 6 to 11 deg of lag near the 54 to 110 MHz crossover at every class-AB state); a lower
+     (6 to 11 deg more lag than the unchanged driver near the 54 to 110 MHz crossover, at every class-AB state); a lower
      zero resistor at X (2.9 and 2.3 kohm), a faster mirror and 7.4 pF between gp and gn left it at 32 to 42.
    - half of that mirror's current into gn (the rest of XA2's half dumped as before), P outputs at L 0.5: 56.2 /
      60.0, tt 57.1, ff_cold 59.5, phase margin 46.3 deg at tt, but ss_cold 53.9 dB and 44.2 deg at ff_cold;
@@ -53,11 +53,11 @@ and the X loop's least phase margin in degrees, from the scratch runs above):**
 **State.** The driver is unchanged. The mirrored two-sided amplifier of attempt 3 came closest, with every
 figure within about 1 dB or 1 deg of its row but never all at once: ss_cold's HD3 follows the loop's gain at
 2 MHz (41.4 dB now, 35.9 to 37.4 in the closest variants), which the P gate's capacitance and the lower tail
-take, and the gn path's phase costs the margin at ff_cold. With the mirror replaced by an ideal current-
+take, and the mirror's phase costs the margin at ff_cold. With the mirror replaced by an ideal current-
 controlled source (a scratch copy), the closest variant's margin is 48.8 deg at tt and 47.6 at ff_cold (46.3
-and 44.2 with the mirror): the mirror node costs 2.5 to 3.4 deg, the rest of the lag is in the gn path itself.
-Next: that lag (the floating pair's coupling of gn to gp) traced on its own, before more sizing. The driver
-bench at the two slow crossings with low R and C, which have no row, gives 53.3 dB (ss_hot_lowrc) and 54.4 dB
-(ss_cold_lowrc) on the unchanged driver. The rows
-that show the fault stay: crossing_driver_hd3 (CI) and the held readout's and trim bench's rows at ff_hot_hiv
-(held/nowprox-crossings.toml).
+and 44.2 with the mirror; 49.0 and 47.4 on the unchanged driver): the mirror node costs the whole of that
+variant's lost margin, though its HD3 at tt then fell to 55.2 dB. Next: the mirror node made faster (less
+capacitance on it: its gates and XA2C's drain), then the loop's gain at ss_cold. The driver bench at the two
+slow crossings with low R and C, which have no row, gives 53.3 dB (ss_hot_lowrc) and 54.4 dB (ss_cold_lowrc)
+on the unchanged driver. The rows that show the fault stay: crossing_driver_hd3 (CI) and the held readout's
+and trim bench's rows at ff_hot_hiv (held/nowprox-crossings.toml).
