@@ -133,7 +133,7 @@ The clean-clone `.ci/run` of commit cbb5434 (2026-12-23, HOME empty, 8 cores, as
 running on the machine) took 33 min 1 s of wall time; its spec check took 1,884 s, and the machine's process
 accounting counted 14,351 s of ngspice CPU time in 65 runs (the driver bench at two crossings and the otacm bench
 at a fourth added to the 62 of commit aa6d881, whose run took 38 min 8 s and 15,492 s). The same benches took
-44 min 39 s and 19,454 s in the run of commit 6f0ffe2 on the same machine two hours earlier, with the same
+44 min 39 s and 19,454 s in the run of commit 6f0ffe2 on the same machine an hour earlier, with the same
 figures: the run-to-run spread of this machine is that large. The
 one of commit c978aef, on 2026-12-21, took 83 min 0 s (36,359 s), and the project's CI run of commit 077e508 64
 min 38 s (28,976 s): the same benches cost about twice as much CPU on those runs' machines as on this one. The
