@@ -22,12 +22,13 @@
 *   the negative peak of the output current each stay within 1 % of their value at vdd/2.
 * composite_margin_mv: min over one 1.2x period of V_DS - V_DSAT (BSIM's vdsat) of the four composite devices.
 * xloop: drv and prip held at vdd/2, a DC current drawn from X sets the class-AB state (0, +-0.5 and +-1.0 times
-*   the replica's share of the 1.2x peak, i_peak12/20). No source inside the cell: the loop is cut at node gp,
-*   the error amp's only output, and measured by two injections from the bench, each with the loop closed:
-*   (1) AC at xref, the amp's reference input, through 1 uF (switched in for this run only: cinj, else 1 aF),
-*       gives A = v(x)/v(gp), the path gp -> gn -> replicas -> dummy load -> X with its real loads;
-*   (2) AC current into X (Iinj) gives B = v(gp)/v(x), the path X -> error amp -> gp with gp's real load.
-*   T = -A B is the loop gain broken at the amp's X gate (the in-cell series probe's definition); the margin
+*   the replica's share of the 1.2x peak, i_peak12/20). No source inside the cell: the loop is measured by two
+*   injections from the bench, each with the loop closed. The amp sees u = v(x) - v(xref) (its pair's two
+*   gates) and drives gp, and gn through its mirror; gp = G u whatever drives u.
+*   (1) AC at xref, the amp's reference input, through 1 uF (switched in for this run only: cinj, else 1 aF):
+*       v(x) = L v(xref) / (1 + L) and v(gp) = -G v(xref) / (1 + L), so A = v(x)/v(gp) = -L/G;
+*   (2) AC current into X (Iinj): B = v(gp)/v(x) = G.
+*   T = -A B = L is the loop gain broken at the amp's X gate (the in-cell series probe's definition); the margin
 *   is 180 deg - |arg T| at |T| = 1, arg wrapped to +-180 deg (docs/notes/driver-loop-probe.md).
 * inoise_pa: coil-current noise density at 2 MHz (a 1 ohm transresistance copy of i(vpr)); pickup_noise_uv:
 *   rms noise across pup-pun from 0.1 to 50 MHz, weighted by a first-order 12 MHz low pass (the preamp's band).

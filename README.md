@@ -82,20 +82,15 @@ the four quarters, phase spread 0.42 ns, no sampling instant off its peak, sign 
 Crossings of the ranges that the four corners do not take (issue 13; signoff/nowprox-crossings.toml, in CI):
 both integrators' OTA common-mode rows at ss 1.62 V -40 C and 125 C with low R and C and at ff 1.62 V 125 C
 (ss_cold_lowrc, ss_hot_lowrc, ff_hot_lowv): stage 1's least margin 138.8, 145.9 and 65.6 deg, the step's residual
-0.0035, 0.0038 and 0.0035, and 94.5 deg and 0.0013 at ff 1.98 V 125 C (ff_hot_hiv), all met. The whole circuit
-there (make crossings, held; signoff sim on the circuit of commit 48d4357, 2026-12-22): at ss_cold_lowrc span 60.1% FS and drive step
-0.955% of span, met; at ff_hot_lowv span 54.5% FS, met, and drive step 3.17% of span, missed: the driver leaves
-its linear range there (HD3 -35 dBc at 1.2x; signoff/pending: held_crossings). Before the OTA's common-mode mend
-the same runs gave span 5.7% FS at ss_cold_lowrc and a 5.08% drive step at ff_hot_lowv
-(docs/notes/ota-cm-crossings.md).
-
-At fast transistors and 125 C the driver leaves its linear range (issue 19, open). The crossings configuration
-now holds ff 1.98 V 125 C with low R and C (ff_hot_hiv) as well, and the driver bench with the row
-crossing_driver_hd3: third-harmonic rejection at 1.2x 35.3 dB at ff_hot_lowv and 39.9 dB at ff_hot_hiv against
-55 (signoff sim of 2026-12-23 and CI; listed, so CI gives SIGNOFF OPEN for that configuration). The whole
-circuit at ff_hot_hiv (make crossings, held; signoff sim of 2026-12-23 on this circuit): span 53.5% FS, drive step 0.925% of span (met, by one sinc3/32 reading a run),
-trim residual 0.341% of span (met, at the trim bench's looser tolerance). The cause, gp's load in triode, and
-three attempts at a mend are in docs/notes/driver-hot-headroom.md; the driver is unchanged.
+0.0035, 0.0038 and 0.0035, and 94.5 deg and 0.0013 at ff 1.98 V 125 C (ff_hot_hiv), all met. The driver's
+third-harmonic rejection at 1.2x (row crossing_driver_hd3, >= 55 dB): 56.9 dB at ff_hot_lowv and 58.8 dB at
+ff_hot_hiv (signoff sim of 2026-12-23), met (the driver's fourth cut, issue 19: its error amplifier drives gn
+as well, docs/notes/driver-hot-headroom.md). The whole circuit there (make crossings, held, 2026-12-23, this
+circuit): at ss_cold_lowrc span 59.8% FS and drive step 0.776% of span, met; at ff_hot_lowv span 54.8% FS, met,
+and drive step 2.14% of span, missed; at ff_hot_hiv span 54.7% FS, met, drive step 1.70%, missed, and the trim
+bench's residual 0% of span, met (at its looser tolerance). The drive-step misses are not the driver's: with an
+ideal transconductor in its place (scratch runs of the same bench) the readings still move by 1.45% and 1.13% of
+span (0.84% at ff_hot_lowv as the mean of seven windows of an 80 us run); their cause is not traced (issue 19, open; signoff/pending: held_crossings).
 
 Held runs: drift 1074 ppm of span per C (make drift on commit a38b23a, before the later circuit merges; stretch
 row 50); start-up from a 1 us supply ramp with no operating point (make startup's bench, 2026-12-22, before the
