@@ -43,7 +43,7 @@ named bench runs are `signoff sim` runs of 2026-12-21.
 | id | finding | covered by | status |
 |---|---|---|---|
 | C1 | noise: the SNDR row out of reach as built | bench noise (.noise of bias, driver, sensor at 4 mm, preamp and C_S in track, carrier through 50 ohm; the alias sum over f_k = (2k+1) x 2 MHz, kT/C of C_S, C_REF, C_CTR and C_T and the OTA term at the corner's temperature, full scale at the sampler from the circuit, each block's share); project row noise_ceiling (snr_ceiling_db >= 75) at every corner; it replaces the row driver_noise | open, listed: SNR ceiling 50.5 dB (tt), 55.3 (ss_cold), 52.5 (ss_hot), 49.6 (ff_cold) against 75 (CI of commit c978aef, with the pads); the driver's coil-current noise dominates; attempt 4, 266 pF of MIM at DRV, built on the branch h2-noise: 67.5 to 69.8 dB, not merged because its 28 to 44 deg of coil lag against a fixed CLK8 costs the plate-loss row at ss_hot or ff_cold (docs/notes/noise-ceiling.md, noise-cdrv-timing.md; signoff/pending: noise_ceiling) |
-| C2 | driver DC current under mismatch moves VCMC | VCMC from a class-AB buffer in npx_bias (bias bench: error at 0 and +-250 uA, output impedance, loop margin with the 10 nF); dcinject (row dc_injection); trim over five mismatch samples (trim_mismatch); every whole-circuit run prints the coil's DC current and VCMC at t = 0 (rows *_dc_t0, readout_vcmc_t0) | VCMC within 0.3 to 0.6 mV of vdd/2 with no load and within 4.0 mV sinking or sourcing 250 uA at every corner, loop margin 53 to 62 deg (bias bench, CI); 100 uA into DRV moves the 4 mm reading 0.014% FS (dcinject, CI, looser tolerance; now a held make target: signoff/pending held_dcinject); the coil's DC current at t = 0 under 1 uA in the nominal runs, but 281 and 332 uA in trim mismatch samples 4 and 5 (the driver's DC under mismatch: its DC servo was tried and not landed, docs/notes/driver-dc-servo.md); trim_mismatch: samples 1 and 3 refused and sample 2 at 103.8% of span at the trim bench's looser tolerance, which broke those runs (signoff/pending: ci_tolerance, trim_mismatch); samples 4 and 5 at 0.35% of span |
+| C2 | driver DC current under mismatch moves VCMC | VCMC from a class-AB buffer in npx_bias (bias bench: error at 0 and +-250 uA, output impedance, loop margin with the 10 nF); dcinject (row dc_injection); trim over five mismatch samples (trim_mismatch); every whole-circuit run prints the coil's DC current and VCMC at t = 0 (rows *_dc_t0, readout_vcmc_t0) | VCMC within 0.3 to 0.6 mV of vdd/2 with no load and within 4.0 mV sinking or sourcing 250 uA at every corner, loop margin 53 to 62 deg (bias bench, CI); 100 uA into DRV moves the 4 mm reading 0.014% FS (dcinject, CI, looser tolerance; now a held make target: signoff/pending held_dcinject); the coil's DC current at t = 0 under 1 uA in the nominal runs, but 251 and 309 uA in trim mismatch samples 4 and 5 (CI of commit f813884) (the driver's DC under mismatch: its DC servo was tried and not landed, docs/notes/driver-dc-servo.md); trim_mismatch: all five samples met, 0.036 to 0.342% of span (CI of commit f813884, at the trim bench's looser tolerance, ci_tolerance) |
 | C3 | preamp CMFB continuous-time, not the specification's SC CMFB | npx_preamp's CMFB is switched-capacitor again, its operating point set in reset (rsti); preamp bench: CM error and both loops' margins at every corner, with switching | met: CM error 0.8 to 1.6 mV in steady switching, CMFB margin 122 to 142 deg, differential margin 74 to 77 deg at every corner (preamp bench, CI); the whole circuit's output CM within 6.3 mV of VCMC from the reset's release, settled before the first reading window (scratch run of the DC/CM track at tt) |
 | C4 | no wire loads, no pad capacitance | the kit's analog-pad capacitance (1.061 pF, its Liberty) on prip, pup, pun and drv in the whole-circuit benches and the noise bench; only the preamp's phase and reset inverters carry estimated wire loads (5 fF) | partly: pads in the benches (readout at tt moved from 0.296 / -0.201 to 0.297 / -0.200, scratch runs of 2026-12-21; noise ceiling at tt 51.6 -> 50.5 dB); wire loads in the schematics not built (signoff/pending: wire_loads) |
 | C5 | OTA rows on an idealised integrator | ota bench on npx_int1 itself (npx_bias, its switches, choppers and capacitors; loops broken from the bench); no test source in a product cell (npx_ota, npx_preamp, npx_driver) | done: DC gain 76.9 (ss_hot) to 80.8 dB, integrator 1's margin 69.5 to 80.3 deg at every corner (CI of commit c978aef); the locked rows ota_gain and ota_phase_margin met at ss_cold and ss_hot; the planted fault caught; stage 1's CM loop 47.6 to 64.8 deg (loads 77/2); settling 63.3 ns at ss_cold and 65.3 at ss_hot, noise 8.95 nV/rtHz at ss_hot, offset 0.176% FS in sample 3 (signoff/pending: ota_settling, ota_noise, ota_offset); wider choppers (w = 24) made the whole circuit read 0 and were reverted (docs/notes/ota-chopper-width.md) |
