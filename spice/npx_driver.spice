@@ -22,9 +22,9 @@
 *     corners' lag (phase spread).
 * Fourth cut (docs/notes/driver-hot-headroom.md): at fast transistors and 125 C the LVT P outputs' V_T nears 0
 *   and gp came within 0.1 V of vdda, where gp's current sources left saturation and the loop lost its gain.
-*   - the error amp's other half, once dumped into vdda, is mirrored into gn: when gp runs out of room at the
-*     top the loop still drives the class-AB pair through gn (mid-rail);
-*   - gp's sources at L 2 and XL1 at 23 uA (27.5 before): less V_DSAT at gp;
+*   - the error amp's X half is mirrored into gn: when gp runs out of room at the top the loop still drives the
+*     class-AB pair through gn (mid-rail);
+*   - gp's sources at L 2 and XL1 at 23 uA: less V_DSAT at gp;
 *   - P outputs, replicas and their translinear reference at L 0.6 (W/L 18): less V_T roll-off, so gp sits lower
 *     at ff and 125 C, and less V_ov at the peak, so it does not sit lower at the slow corners.
 * Bias: ib (5 uA into the pin) -> XB0; every current here scales with ib, so Gm = 4 sqrt(K I0) follows a
@@ -128,7 +128,7 @@ XA2 nd2 x tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8
 XA1 nd1 xref tail vssa sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=3 ad=4 as=4 pd=20.8 ps=20.8
 * cascodes on both sides; their gate cb sits a diode's V_GS above the tail (W/L 0.5: about 0.2 V of V_DS
 * for the natives, the rest for XA1C when gp swings down at the P peak). XA2C gives XA2 the drain voltage of
-* XA1: with XA2's drain on a high node the natives' output conductance made a 56 mV offset between X and xref.
+* XA1: with XA2's drain on a high node the natives' output conductance would make a 56 mV offset between X and xref.
 XA1C gp cb nd1 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XA2C md cb nd2 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB3 cb cb tail vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -144,8 +144,8 @@ XMO gn md vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XCPN gp gn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCN gp vbnc gn vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCP gn vbpc gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* translinear references: QP1/QN1 are 1.4 units each of MPR/MNR's two at 5 uA, cascoded like the replicas
-* (1.4, not 1: the L 0.6 P devices idled higher at one unit, over the supply budget)
+* translinear references: QP1/QN1 are 1.4 units each of MPR/MNR's two at 5 uA, cascoded like the replicas;
+* 1.4 sets the outputs' idle to 224 uA at tt, which keeps the driver within its 0.9 mA supply budget
 XQN1 nq1 q2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.22 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XQN1C q2 vcnq nq1 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XQN2 vbnc vbnc q2 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
