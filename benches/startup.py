@@ -9,7 +9,7 @@ side (one ngspice thread each):
   ramp_1mm, ramp_4mm  the same from nothing: every node at 0 V (uic), the supply ramping from 0 V to vdd in
                       T_RAMP, RST_N low until T_REL after the ramp's end, then the same 27 us. The carrier and
                       CLK8 run from t = 0: the board's sources are up before the front end's supply.
-T_REL is the power-up time this bench allows before RST_N rises (the datasheet does not give one yet): the
+T_REL is the power-up time this bench allows before RST_N rises (the datasheet's rst_n row gives it): the
 driver's DC output current after a ramp dies out over some 100 us at ss_cold (docs/notes/startup-whole.md).
 Prints each reading, both spans (span_pct_ref, span_pct_ramp), startup_shift_fs (the larger |ramp - ref| of the
 two positions), the lock time after the release, and the ramp runs' DC state just before the release (the coil's

@@ -96,7 +96,7 @@ span (0.84% at ff_hot_lowv as the mean of seven windows of an 80 us run); their 
 
 Held runs: drift 1074 ppm of span per C (make drift on commit a38b23a, before the later circuit merges; stretch
 row 50); start-up from a 1 us supply ramp with no operating point (make startup's bench, 2026-12-22, before the
-OTA's common-mode mend): the readings came within 0.0014 FS (ss_cold) and 0.0037 FS (ff_cold) of the operating
+OTA's common-mode mend and the driver's fourth cut): the readings came within 0.0014 FS (ss_cold) and 0.0037 FS (ff_cold) of the operating
 point's, every start-up row met; tt and ss_hot, last run before the integrators' reset change, within 0.0066
 and 0.0019 FS (signoff/pending: held_startup; docs/notes/startup-whole.md); dcinject and trimsearch in
 signoff/pending (held_dcinject, held_trimsearch).

@@ -10,7 +10,7 @@ the run that made it; figures from block benches are schematic simulations (no l
 | vdda, vssa | supply | 1.62 to 1.98 V |
 | car | input | 2 MHz carrier, AC-coupled inside; 0.1 V peak gives 1 mA peak coil current at tt |
 | clk8 | input | 8 MHz clock, rising edges at the coil current's zero crossings and peaks (the phase aligner finds which is which) |
-| rst_n | input | low: phase logic and integrators cleared; the aligner locks within two carrier periods of its rise |
+| rst_n | input | after power-up, hold low at least 150 us after vdda has settled (make startup, 2026-12-22, on the circuit of commit 7319c42: vdda from 0 V in 1 us with no operating point, RST_N rising 150 us after the ramp, ss_cold and ff_cold; both read within 0.0037 FS of their operating point's readings); released earlier, the chip reads wrong until the driver's start-up DC in the coil has died out. Low: phase logic and integrators cleared; the aligner locks within two carrier periods of its rise |
 | trim4..trim0 | static inputs | feedthrough trim code, sign-magnitude: trim4 = sign, trim3..trim0 = magnitude |
 | prip | analog | to the primary coil; the coil's other end goes to vcmc |
 | vcmc | analog | coil return and the modulator's common mode, vdda/2 from an on-chip class-AB buffer (it sinks or sources 250 uA within 5 mV); 10 nF to vssa, the buffer's dominant pole |

@@ -63,3 +63,4 @@ named bench runs are `signoff sim` runs of 2026-12-21.
 | I12 | the preamp's cascode bias and the integrators' OTAs start without current at -40 C | prestart bench (rows preamp_startup, preamp_startup_off); make startup (rows startup_*) | mended: npx_preamp's start-up path; the integrators' reset ties the summing nodes to vcm |
 | I13 | integrators' OTAs oscillate in common mode at slow, low-R-and-C crossings; ring fast-hot at 1.62 V | otacm bench, corners and crossings (ota_cm_*, crossing_*); make crossings | mended: npx_ota loads 34/1, Cf 500 fF, CMFB amplifier 3.75x |
 | I19 | at ff, 125 C the driver's gp load was in triode; the reading follows the drive | crossing_driver_hd3 (CI); make crossings | HD3 mended (amp drives gn too); drive step still missed with an ideal driver, listed (docs/notes/driver-hot-headroom.md) |
+| I27 | the datasheet gave no time for RST_N to stay low after power-up | make startup (held) | mended: the rst_n row gives 150 us after vdda settles, from make startup's ss_cold and ff_cold runs |

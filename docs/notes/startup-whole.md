@@ -16,7 +16,7 @@ false state reads far from the operating point's run.
    coil then carried 1.49 mA of DC decaying to 11 uA by 86 us (same runs); at ss_cold, driver and bias alone
    after a 1 us ramp, -31 uA at 100 us and -6 uA at 150 us (scratch run, 2026-12-22). Cause: the driver's
    filtered bias and gate lines charge through 0.2 to 3 Mohm (spice/npx_driver.spice). Not changed in the
-   circuit: the bench releases RST_N 150 us after the ramp, a power-up time the datasheet does not give yet,
+   circuit: the bench releases RST_N 150 us after the ramp, the power-up time the datasheet's rst_n row gives,
    and row startup_coil_dc holds the coil's DC at the release.
 3. *The preamp's cascode bias does not start at -40 C.* docs/notes/preamp-bias-startup.md.
 4. *The integrators' OTAs stay dead through the reset at ss_cold.* With the preamp mended, make startup at
@@ -37,14 +37,15 @@ false state reads far from the operating point's run.
    numerical flip of its flops, mended by a tighter charge tolerance (docs/notes/clkgen-newton-flip.md).
 
 **Results** (make startup's bench, signoff sim, 2026-12-22; readings in FS, from the operating point / after
-the ramp). This tree, both fixes and chgtol 1e-15:
+the ramp). The circuit of commit 7319c42 (before the OTAs' common-mode mend and the driver's fourth cut), both
+fixes and chgtol 1e-15:
 
 | corner | 1 mm | 4 mm | span % FS | startup_shift (FS) | lock after release (ns) | coil DC at release (uA) | VCMC off (mV) |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 0.4200 / 0.4198 | -0.0267 / -0.0253 | 44.7 / 44.5 | 0.0014 | 626.8 | 5.39 | 3.59 |
 | ff_cold | 0.0765 / 0.0778 | -0.5148 / -0.5111 | 59.1 / 58.9 | 0.0037 | 626.4 | 2.32 | 8.42 |
 
-tt and ss_hot were not run on this tree. Their last runs, with the preamp mended and the integrators' reset as
+tt and ss_hot were not run on that circuit. Their last runs, with the preamp mended and the integrators' reset as
 before (commit 077e508 with this bench): tt 0.2954 / 0.2888 and -0.2008 / -0.1995 (startup_shift 0.0066 FS,
 lock 626.6 ns after the release, coil DC 2.58 uA, VCMC 6.86 mV off), ss_hot 0.4664 / 0.4683 and 0.0513 /
 0.0530 (0.0019 FS); the same runs gave ss_cold 0.147 FS (failure 4) and ff_cold 0.0031 FS.
